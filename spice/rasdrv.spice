@@ -1,0 +1,24 @@
+* rasdrv top level
+.include predriver.spice
+.include outpair.spice
+.include replica.spice
+.include opamp.spice
+.include dac.spice
+.include strongarm.spice
+
+.subckt rasdrv DIN OUT VTT VREF RREF CLK CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CALEN VDD VSS
+
+* Data path
+xpre DIN GP GN NB VDD VSS predriver
+xout GP GN OUT VTT TB TAILF VSS outpair
+xrep GP GN OUT TB NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS replica
+
+* Servo, reference and sense cascode amplifiers
+xservo SRF OUTF KNOB NB VDD VSS opamp
+xrefamp REFP REFN REFG NBOOT VDD VSS opamp
+xcasamp TAILF SDRN CASG NB VDD VSS opamp
+
+* Bias, tail DAC and calibration comparator
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB NB NBOOT VDD VSS dac
+xcmp CLK RREF VREF CMP VDD VSS strongarm
+.ends rasdrv
