@@ -5,12 +5,12 @@ rasdrv link: reset, calibration, PRBS7 into the line
 
 .param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
 .param tbit={1/bitrate} tedge=60p trelease=100n tdata=800n
-.param tstop={tdata+148*tbit}
+.param tstop={tdata+147*tbit+2n}
 .csparam tbit={tbit}
 .csparam tdata={tdata}
 .csparam trelease={trelease}
 .csparam tstop={tstop}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * Supplies and board rails
 vdd vdd 0 {vdd}
@@ -21,9 +21,10 @@ vterm vttboard 0 {vtt}
 rdin dinsrc din 50
 cpdin din 0 0.15p
 
-* Clock, reference and reference resistor
+* Clock, reference and reference resistor, each with its pad
 vclk clksrc 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clksrc clk 50
+cpclk clk 0 0.15p
 vvref vrefsrc 0 0.9
 rvref vrefsrc vref 50
 cpvref vref 0 0.15p
@@ -42,18 +43,27 @@ rfar far vttboard 50
 * Calibration logic
 vrstn rstnsrc 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 aadc [clk rstnsrc cmp] [dclk drstn dcmp] inbridge
-.model inbridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
+.model inbridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 asar [dclk drstn dcmp] [dlock dcalen dc5 dc4 dc3 dc2 dc1 dc0] sar
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"]
-adac [dlock dcalen dc5 dc4 dc3 dc2 dc1 dc0] [lock calen code5 code4 code3 code2 code1 code0] outbridge
+adac [dlock dcalen dc5 dc4 dc3 dc2 dc1 dc0] [lock calen_drv code5_drv code4_drv code3_drv code2_drv code1_drv code0_drv] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 rlock lock 0 1meg
+
+* Logic output resistance into the code and enable pins
+rcalen calen_drv calen 1k
+rcode5 code5_drv code5 1k
+rcode4 code4_drv code4 1k
+rcode3 code3_drv code3 1k
+rcode2 code2_drv code2 1k
+rcode1 code1_drv code1 1k
+rcode0 code0_drv code0 1k
 
 .control
 tran 5p $&tstop 0 10p
 
 * Lock and code
-let half = vdd/2
+let half = supply/2
 meas tran tlock when v(lock)=$&half rise=1
 let lock_cycles = floor((tlock - trelease)/20n) + 1
 print lock_cycles
@@ -61,7 +71,7 @@ let code = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5
   meas tran level find v($bit) at=$&tdata
-  let code = code + weight*(level > half)
+  let code = code + weight*(level gt half)
   let weight = 2*weight
 end
 print code

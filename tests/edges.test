@@ -1,7 +1,7 @@
 # Tests of bench/edges.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
 source [file join $root bench edges.tcl]
 
 proc run_edges {args} {
@@ -73,6 +73,11 @@ tcltest::test one_error {one flipped bit is counted} -body {
     set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_one_error.txt]]
     figure $text bit_errors
 } -result 1
+
+tcltest::test late {a stream later than one bit, led by a one, has no error} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_late.txt]]
+    figure $text bit_errors
+} -result 0
 
 tcltest::test polarity {the wrong polarity fails every bit} -body {
     set text [run_edges --info [file join $cases prbs_info.txt] --errors [file join $cases prbs_clean.txt]]

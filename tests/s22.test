@@ -1,7 +1,7 @@
 # Tests of bench/s22.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+set cases [file join $root build tests cases]
 source [file join $root bench s22.tcl]
 
 proc run_s22 {args} {

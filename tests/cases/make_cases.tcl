@@ -3,7 +3,12 @@
 
 source [file join [file dirname [info script]] .. .. bench prbs.tcl]
 
-set folder [file dirname [info script]]
+set folder [lindex $argv 0]
+if {$folder eq ""} {
+    puts stderr "usage: make_cases.tcl FOLDER"
+    exit 2
+}
+file mkdir $folder
 
 proc write_file {path lines} {
     set handle [open $path w]
@@ -13,8 +18,8 @@ proc write_file {path lines} {
 }
 
 # Level of a chain of RC steps, each starting from the level reached so far
-proc rc_value {steps time} {
-    set value 0.0
+proc rc_value {steps time {start 0.0}} {
+    set value $start
     foreach step $steps {
         lassign $step when target tau
         if {$time < $when} {
@@ -77,7 +82,7 @@ write_file [file join $folder short_wave.txt] {"0.0 0.0" "1e-12 0.1"}
 set tbit 0.8e-9
 set settling 20
 set bits [prbs::stream $settling]
-proc stream_wave {bits tbit flip} {
+proc stream_wave {bits tbit flip {delay 0.0}} {
     set steps {}
     set level 0
     for {set index 0} {$index < [llength $bits]} {incr index} {
@@ -86,19 +91,22 @@ proc stream_wave {bits tbit flip} {
             set bit [expr {!$bit}]
         }
         set target [expr {$bit ? 0.2 : 0.8}]
-        lappend steps [list [expr {$index * $tbit + 1e-9}] $target 60e-12]
+        lappend steps [list [expr {$index * $tbit + 1e-9 + $delay}] $target 60e-12]
     }
     set lines {}
-    set stop [expr {int(([llength $bits] * $tbit + 2e-9) / 20e-12)}]
+    set stop [expr {int(([llength $bits] * $tbit + 2e-9 + $delay) / 20e-12)}]
     for {set sample 0} {$sample <= $stop} {incr sample} {
         set time [expr {$sample * 20e-12}]
-        lappend lines [format "%.6e %.9f" $time [expr {$time < 1e-9 ? 0.8 : [rc_value $steps $time]}]]
+        lappend lines [format "%.6e %.9f" $time [rc_value $steps $time 0.8]]
     }
     return $lines
 }
 write_file [file join $folder prbs_info.txt] [list "tbit $tbit" "tstart 1e-9" "settling $settling"]
 write_file [file join $folder prbs_clean.txt] [stream_wave $bits $tbit -1]
 write_file [file join $folder prbs_one_error.txt] [stream_wave $bits $tbit 60]
+
+# Same stream arriving 1.5 bits late, as through a line longer than a bit
+write_file [file join $folder prbs_late.txt] [stream_wave $bits $tbit -1 [expr {1.5 * $tbit}]]
 
 # Port impedances: freq re im
 proc impedance {points} {
