@@ -118,16 +118,8 @@ proc edges::worst {times kind} {
 # Count wrong bits, sampling each bit at its centre after the first edge sets the delay
 proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
     set middle [expr {($base + $top) / 2.0}]
-    # DIN idles low before tstart, so a leading one is the first edge
-    set first -1
-    set previous 0
-    for {set index 0} {$index < [llength $bits]} {incr index} {
-        if {[lindex $bits $index] != $previous} {
-            set first $index
-            break
-        }
-        set previous [lindex $bits $index]
-    }
+    # DIN idles low before tstart, so the first one is the first edge
+    set first [lsearch -exact $bits 1]
     if {$first < 0} {
         error "the pattern has no edge"
     }
