@@ -115,16 +115,14 @@ proc edges::worst {times kind} {
     return [tcl::mathfunc::max {*}$times]
 }
 
-# Count wrong bits, sampling each bit at its centre after the first edge sets the delay
-proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
-    set middle [expr {($base + $top) / 2.0}]
+# Return the channel delay, taken from the first edge of the stream
+proc edges::delay {samples bits tbit tstart middle} {
     # DIN idles low before tstart, so the first one is the first edge
     set first [lsearch -exact $bits 1]
     if {$first < 0} {
         error "the pattern has no edge"
     }
     set sent [expr {$tstart + $first * $tbit}]
-    set arrival ""
     for {set index 1} {$index < [llength $samples]} {incr index} {
         if {[lindex $samples $index 0] < $sent} {
             continue
@@ -132,14 +130,16 @@ proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
         set value0 [lindex $samples $index-1 1]
         set value1 [lindex $samples $index 1]
         if {($value0 - $middle) * ($value1 - $middle) < 0} {
-            set arrival [edges::crossing $samples $index $middle]
-            break
+            return [expr {[edges::crossing $samples $index $middle] - $sent}]
         }
     }
-    if {$arrival eq ""} {
-        error "no edge arrived after [format %g $sent] s"
-    }
-    set delay [expr {$arrival - $sent}]
+    error "no edge arrived after [format %g $sent] s"
+}
+
+# Count wrong bits, sampling each bit at its centre after the first edge sets the delay
+proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
+    set middle [expr {($base + $top) / 2.0}]
+    set delay [edges::delay $samples $bits $tbit $tstart $middle]
     set last [lindex $samples end 0]
     set errors 0
     set cursor 1
@@ -160,6 +160,50 @@ proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
         }
     }
     return $errors
+}
+
+# Return the first crossing of level between two times
+proc edges::crossing_between {samples level from to} {
+    for {set index 1} {$index < [llength $samples]} {incr index} {
+        if {[lindex $samples $index 0] < $from} {
+            continue
+        }
+        if {[lindex $samples $index-1 0] > $to} {
+            break
+        }
+        set value0 [lindex $samples $index-1 1]
+        set value1 [lindex $samples $index 1]
+        if {($value0 - $level) * ($value1 - $level) < 0} {
+            return [edges::crossing $samples $index $level]
+        }
+    }
+    error "no crossing between [format %g $from] and [format %g $to] s"
+}
+
+# Return the mean widths of single ones and single zeros at the mid level
+proc edges::pulse_widths {samples bits tbit tstart settling base top} {
+    set middle [expr {($base + $top) / 2.0}]
+    set delay [edges::delay $samples $bits $tbit $tstart $middle]
+    set widths [dict create 0 {} 1 {}]
+    for {set index [expr {$settling + 1}]} {$index < [llength $bits] - 1} {incr index} {
+        set bit [lindex $bits $index]
+        if {[lindex $bits $index-1] == $bit || [lindex $bits $index+1] == $bit} {
+            continue
+        }
+        set start [expr {$tstart + $delay + $index * $tbit}]
+        set begin [edges::crossing_between $samples $middle [expr {$start - $tbit / 2}] [expr {$start + $tbit / 2}]]
+        set end [edges::crossing_between $samples $middle [expr {$start + $tbit / 2}] [expr {$start + 1.5 * $tbit}]]
+        dict lappend widths $bit [expr {$end - $begin}]
+    }
+    set means {}
+    foreach bit {1 0} {
+        set list [dict get $widths $bit]
+        if {[llength $list] == 0} {
+            error "the pattern has no single [expr {$bit ? "one" : "zero"}] after the settling bits"
+        }
+        lappend means [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]
+    }
+    return $means
 }
 
 proc edges::main {arguments} {
@@ -209,6 +253,11 @@ proc edges::main {arguments} {
         set count [edges::bit_errors [edges::window $all $tstart] [prbs::stream $settling] \
             $tbit $tstart $settling $base $top $inverted]
         puts "${prefix}bit_errors = $count"
+        lassign [edges::pulse_widths [edges::window $all $tstart] [prbs::stream $settling] \
+            $tbit $tstart $settling $base $top] one zero
+        puts "${prefix}one_width_ps = [format %.2f [expr {1e12 * $one}]]"
+        puts "${prefix}zero_width_ps = [format %.2f [expr {1e12 * $zero}]]"
+        puts "${prefix}dcd_ps = [format %.2f [expr {1e12 * abs($one - $zero)}]]"
     }
 }
 

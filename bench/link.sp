@@ -4,7 +4,7 @@ rasdrv link: reset, calibration, PRBS7 into the line
 .include prbs7.spice
 
 .param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
-.param tbit={1/bitrate} tedge=60p trelease=100n tdata=800n
+.param tbit={1/bitrate} tedge=60p trelease=100n tdata=1.4u
 .param tstop={tdata+147*tbit+2n}
 .csparam tbit={tbit}
 .csparam tdata={tdata}

@@ -35,6 +35,10 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vcalen calen 0 {vdd}
 
+* Servo output held by the bench for the AC runs
+rfknob xdut.knob fknob 1m
+vfknob fknob 0 0
+
 * Driver
 xdut din out vtt vref rref clk cmp code5 code4 code3 code2 code1 code0 calen vdd 0 rasdrv
 
@@ -50,6 +54,9 @@ rfar far vttboard 50
 iport 0 pkg dc 0 ac 1
 
 .control
+* Declare the search state before the first analysis
+* Vectors made before it live in the constant plot and outlast each
+* "destroy all" below.
 let ok = 1
 let solved = 0
 let points = 0
@@ -58,14 +65,23 @@ let weight = 32
 let trial = 0
 let level = 0
 let bitvalue = 0
+let run_code = 0
+let offset = 0
+let knob_low = 0
+let knob_high = 0
+let knob_try = 0
+let knob_v = 0
+let iteration = 0
+let error_sum = 0
 
 * Clear port files from an earlier run
-echo "" > z_zero.txt
-echo "" > z_one.txt
+foreach name zero one low_zero low_one high_zero high_one
+  echo "" > z_{$name}.txt
+end
 
-* Search the code as the SAR does
-* DIN is held high so that the tail is calibrated in the one state.
-alter vdin = supply
+* Search the code as the SAR does, with the one state held by CALEN
+* The servo output stays free during the search.
+alter rfknob = 1e12
 while weight >= 1
   let trial = code + weight
   foreach bit 0 1 2 3 4 5
@@ -87,68 +103,129 @@ while weight >= 1
   end
   let weight = weight/2
 end
+print code
 
-* Apply the code and release calibration
-foreach bit 0 1 2 3 4 5
-  let bitvalue = floor(code/2^$bit) - 2*floor(code/2^($bit+1))
-  let level = supply*bitvalue
-  alter vcode$bit = level
-end
+* Release calibration and hold the servo output
 alter vcalen = 0
-if ok > 0
-  print code
-end
+alter rfknob = 1m
 
-* Measure each static data state
-foreach state zero one
-  if ok > 0
-    strcmp differs "$state" "one"
-    if $differs = 0
-      alter vdin = supply
-      set portfile = z_one.txt
+* Run the code found and 6 LSB either side
+foreach run code low high
+  strcmp is_code "$run" "code"
+  strcmp is_low "$run" "low"
+  if $is_code = 0
+    let offset = 0
+    set prefix = ""
+  else
+    if $is_low = 0
+      let offset = -6
+      set prefix = "low_"
     else
-      alter vdin = 0
-      set portfile = z_zero.txt
+      let offset = 6
+      set prefix = "high_"
+    end
+  end
+  let run_code = code + offset
+  if run_code lt 0
+    let run_code = 0
+  end
+  if run_code gt 63
+    let run_code = 63
+  end
+  foreach bit 0 1 2 3 4 5
+    let bitvalue = floor(run_code/2^$bit) - 2*floor(run_code/2^($bit+1))
+    let level = supply*bitvalue
+    alter vcode$bit = level
+  end
+
+  * Search KNOB for zero mean of OUTF - SRF over both static states
+  let knob_low = 0
+  let knob_high = supply
+  let iteration = 0
+  while iteration < 16
+    let knob_try = (knob_low + knob_high)/2
+    alter vfknob dc = $&knob_try
+    let error_sum = 0
+    foreach state 0 1
+      let level = supply*$state
+      alter vdin dc = $&level
+      destroy all
+      op
+      let solved = 0
+      let solved = v(vdd)
+      if solved > 0
+        let error_sum = error_sum + v(xdut.outf) - v(xdut.srf)
+      else
+        echo "s22: operating point failed at KNOB $&knob_try"
+        let ok = 0
+      end
     end
 
-    * Read the bias point with the servo closed
+    * Step down when OUTF leads, because a higher KNOB lowers SRF faster than OUTF
+    if error_sum gt 0
+      let knob_high = knob_try
+    else
+      let knob_low = knob_try
+    end
+    let iteration = iteration + 1
+  end
+  let knob_v = (knob_low + knob_high)/2
+  alter vfknob dc = $&knob_v
+  echo "s22: run $run at code $&run_code"
+  let knob_{$prefix}v = knob_v
+  print knob_{$prefix}v
+
+  * Measure each static data state at that KNOB
+  foreach state zero one
+    strcmp differs "$state" "one"
+    if $differs = 0
+      alter vdin dc = $&supply
+    else
+      alter vdin dc = 0
+    end
+    set portfile = z_{$prefix}{$state}.txt
+
+    * Read the bias point
     destroy all
     op
     let solved = 0
     let solved = v(vdd)
     if solved > 0
-      let follower_ma_$state = 1000*@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[id]
-      let follower_rgm_$state = 1/@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[gm]
-      let rn_$state = v(xdut.xrep.rn)
-      let out_$state = v(out)
-      let tail_$state = v(xdut.xout.tail)
-      let knob_$state = v(xdut.knob)
-      let knob_ma_$state = 1000*@m.xdut.xrep.xknob.msky130_fd_pr__nfet_01v8[id]
-      let outf_$state = v(xdut.outf)
-      let srf_$state = v(xdut.srf)
-      let servo_tail_$state = v(xdut.xservo.tail)
-      print follower_ma_$state follower_rgm_$state rn_$state out_$state tail_$state
-      print knob_$state knob_ma_$state outf_$state srf_$state servo_tail_$state
+      let follower_ma_{$prefix}{$state} = 1000*@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[id]
+      let follower_rgm_{$prefix}{$state} = 1/@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[gm]
+      let knob_ma_{$prefix}{$state} = 1000*@m.xdut.xrep.xknob.msky130_fd_pr__nfet_01v8[id]
+      let rn_{$prefix}{$state} = v(xdut.xrep.rn)
+      let out_{$prefix}{$state} = v(out)
+      let tail_{$prefix}{$state} = v(xdut.xout.tail)
+      print follower_ma_{$prefix}{$state}
+      print follower_rgm_{$prefix}{$state}
+      print knob_ma_{$prefix}{$state}
+      print rn_{$prefix}{$state}
+      print out_{$prefix}{$state}
+      print tail_{$prefix}{$state}
     else
       echo "s22: operating point failed in the $state state"
       let ok = 0
     end
-  end
 
-  * Remove the termination from the port impedance
-  if ok > 0
-    destroy all
-    ac dec 50 10meg 1g
-    let points = 0
-    let points = length(v(pkg))
-    if points > 100
-      let zdut = v(pkg)*rterm/(rterm - v(pkg))
-      wrdata $portfile zdut
-    else
-      echo "s22: AC analysis failed in the $state state"
-      let ok = 0
+    * Remove the termination from the port impedance
+    if ok > 0
+      destroy all
+      ac dec 50 10meg 1g
+      let points = 0
+      let points = length(v(pkg))
+      if points > 100
+        let zdut = v(pkg)*rterm/(rterm - v(pkg))
+        wrdata $portfile zdut
+      else
+        echo "s22: AC analysis failed in the $state state"
+        let ok = 0
+      end
     end
   end
+end
+if ok = 0
+  echo "s22: a run failed"
 end
 .endc
 .end

@@ -40,16 +40,18 @@ proc s22::worst {rows low high} {
 proc s22::main {arguments} {
     set low 10e6
     set high 1e9
+    set total s22_db
     set files {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
             --band {set arguments [lassign $arguments low high]}
+            --total {set arguments [lassign $arguments total]}
             default {lappend files $word}
         }
     }
     if {[llength $files] == 0} {
-        error "usage: s22.tcl ?--band LOW HIGH? STATE=FILE ..."
+        error "usage: s22.tcl ?--band LOW HIGH? ?--total NAME? STATE=FILE ..."
     }
     set overall ""
     foreach item $files {
@@ -63,7 +65,7 @@ proc s22::main {arguments} {
             set overall $value
         }
     }
-    puts "s22_db = [format %.3f $overall]"
+    puts "$total = [format %.3f $overall]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

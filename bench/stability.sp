@@ -39,13 +39,13 @@ vcode0 code0 0 0
 vcalen calen 0 {vdd}
 
 * Top-level wiring, each op-amp output driving its gate through a Tian probe
-xpre din gp gn nb vdd 0 predriver
+xpre din calen gp gn nb vdd 0 predriver
 xout gp gn out vtt tb tailf 0 outpair
-xrep gp gn out tb nb knob casg sdrn sense outf srf vdd 0 replica
+xrep gp gn out tb tr nb knob casg sdrn sense outf srf vdd 0 replica
 xservo srf outf drive_knob nb vdd 0 opamp
 xrefamp refp refn drive_refg nboot vdd 0 opamp
-xcasamp tailf sdrn drive_casg nb vdd 0 opamp
-xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb nb nboot vdd 0 dac
+xcasamp tailf sdrn drive_casg nb vdd 0 opamp ccw=56
+xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb tr nb nboot vdd 0 dac
 xcmp clk rref vref cmp vdd 0 strongarm
 
 * Tian probes

@@ -20,7 +20,7 @@ vclk clksrc 0 0
 rclk clksrc clk 50
 cpclk clk 0 0.15p
 
-* Code 32 with CALEN low, as the logic holds it before calibration
+* Code 32 with CALEN high, as the logic holds them in reset
 vhigh codehigh 0 pwl(0 0 {tramp} {vdd})
 rcode5 codehigh code5 500
 rcode4 code4 0 500
@@ -28,7 +28,7 @@ rcode3 code3 0 500
 rcode2 code2 0 500
 rcode1 code1 0 500
 rcode0 code0 0 500
-rcalen calen 0 500
+rcalen codehigh calen 500
 
 * Reference and reference resistor
 vvref vrefsrc 0 0.9

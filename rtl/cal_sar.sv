@@ -10,7 +10,9 @@ module cal_sar (
     output logic       lock
 );
 
-  localparam int WaitCycles = 8;
+  // The sense cascode amplifier needs up to about 0.6 us to leave its rail
+  // once CALEN rises, so the first trial waits 32 cycles.
+  localparam int WaitCycles = 32;
   localparam int TrialCycles = 4;
 
   typedef enum logic [1:0] {
@@ -20,7 +22,7 @@ module cal_sar (
   } state_t;
 
   state_t     state;
-  logic [2:0] count;
+  logic [4:0] count;
   logic [2:0] bit_index;
 
   always_ff @(posedge clk or negedge rstn) begin
@@ -35,17 +37,17 @@ module cal_sar (
       case (state)
         // let the bias and the reference settle at code 32
         Waiting: begin
-          if (count == 3'(WaitCycles - 1)) begin
+          if (count == 5'(WaitCycles - 1)) begin
             count <= '0;
             state <= Trying;
           end else begin
-            count <= count + 3'd1;
+            count <= count + 5'd1;
           end
         end
 
         // keep the trial bit while RREF stays below VREF
         Trying: begin
-          if (count == 3'(TrialCycles - 1)) begin
+          if (count == 5'(TrialCycles - 1)) begin
             count <= '0;
             if (cmp) code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
@@ -55,7 +57,7 @@ module cal_sar (
               bit_index <= bit_index - 3'd1;
             end
           end else begin
-            count <= count + 3'd1;
+            count <= count + 5'd1;
           end
         end
 

@@ -50,8 +50,8 @@ dict for {check body} [dict get $data checks] {
 }
 
 # Print each bench's run times from its run folders
-# Each run is one ngspice thread, so the span from its deck to the last line of its log is its time.
-puts "signoff_run: time of each bench run (deck written to log closed)"
+# Each run is one ngspice thread at a time, so the span from its deck (or command line) to the last line of its log is its time.
+puts "signoff_run: time of each bench run (deck or command written to log closed)"
 foreach folder [lsort [glob -nocomplain -type d [file join build signoff $name spec *]]] {
     set runs 0
     set total 0
@@ -59,6 +59,12 @@ foreach folder [lsort [glob -nocomplain -type d [file join build signoff $name s
     foreach run [glob -nocomplain -type d [file join $folder *]] {
         set deck [file join $run run.sp]
         set log [file join $run run.log]
+
+        # A command bench leaves its command line and log instead of a deck
+        if {![file exists $deck]} {
+            set deck [file join $run command.log.cmd]
+            set log [file join $run command.log]
+        }
         if {![file exists $deck] || ![file exists $log]} {
             continue
         }

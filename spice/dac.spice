@@ -1,14 +1,60 @@
 * Tail current DAC and bias reference
-.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB NB NBOOT VDD VSS
+.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT VDD VSS
 
 * divide VREF to 0.3 V
-xrdiv1 VREF div1 VSS sky130_fd_pr__res_high_po w=1 l=120 $ three equal legs, 7.6 uA from VREF
-xrdiv2 div1 REFP VSS sky130_fd_pr__res_high_po w=1 l=120
-xrdiv3 REFP VSS VSS sky130_fd_pr__res_high_po w=1 l=120
+xrdiv1_0 VREF div1_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ 10 kohm segment, four to a leg, 7.5 uA from VREF
+xrdiv1_1 div1_1 div1_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv1_2 div1_2 div1_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv1_3 div1_3 div1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv2_0 div1 div2_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv2_1 div2_1 div2_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv2_2 div2_2 div2_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv2_3 div2_3 REFP VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv3_0 REFP div3_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv3_1 div3_1 div3_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv3_2 div3_2 div3_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+xrdiv3_3 div3_3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
 xcrefp REFP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 1 pF, 27 ns with the divider
 
-* reference current
-xrint REFN VSS VSS sky130_fd_pr__res_high_po w=1 l=91 $ 30 kohm for 10 uA
+* reference resistor, 36 segments
+xrint0 REFN rint1 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ 0.8 kohm segment, same as Rrep, 36 for 10 uA
+xrint1 rint1 rint2 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint2 rint2 rint3 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint3 rint3 rint4 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint4 rint4 rint5 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint5 rint5 rint6 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint6 rint6 rint7 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint7 rint7 rint8 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint8 rint8 rint9 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint9 rint9 rint10 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint10 rint10 rint11 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint11 rint11 rint12 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint12 rint12 rint13 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint13 rint13 rint14 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint14 rint14 rint15 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint15 rint15 rint16 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint16 rint16 rint17 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint17 rint17 rint18 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint18 rint18 rint19 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint19 rint19 rint20 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint20 rint20 rint21 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint21 rint21 rint22 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint22 rint22 rint23 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint23 rint23 rint24 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint24 rint24 rint25 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint25 rint25 rint26 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint26 rint26 rint27 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint27 rint27 rint28 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint28 rint28 rint29 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint29 rint29 rint30 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint30 rint30 rint31 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint31 rint31 rint32 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint32 rint32 rint33 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint33 rint33 rint34 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint34 rint34 rint35 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+xrint35 rint35 VSS VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ same segment
+
+* pass device and reference diode
 xpass pbias REFG REFN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low Vgs for op-amp swing
 xpref0 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten units for 10 uA
 xpref1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference unit
@@ -209,9 +255,117 @@ xhalf src_half pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 xon_half TB calen_buf src_half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the unit switch
 xoff_half dump calen_n src_half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xon_half
 
+* replica tail current, 105 lines of four units
+xrep0 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four unit fingers, 420 in all for 0.6 V across Rrep
+xrep1 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep2 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep3 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep4 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep5 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep6 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep7 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep8 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep9 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep10 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep11 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep12 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep13 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep14 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep15 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep16 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep17 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep18 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep19 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep20 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep21 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep22 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep23 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep24 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep25 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep26 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep27 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep28 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep29 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep30 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep31 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep32 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep33 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep34 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep35 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep36 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep37 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep38 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep39 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep40 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep41 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep42 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep43 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep44 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep45 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep46 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep47 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep48 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep49 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep50 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep51 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep52 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep53 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep54 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep55 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep56 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep57 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep58 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep59 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep60 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep61 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep62 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep63 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep64 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep65 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep66 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep67 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep68 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep69 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep70 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep71 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep72 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep73 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep74 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep75 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep76 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep77 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep78 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep79 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep80 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep81 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep82 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep83 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep84 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep85 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep86 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep87 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep88 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep89 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep90 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep91 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep92 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep93 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep94 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep95 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep96 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep97 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep98 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep99 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep100 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep101 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep102 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep103 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep104 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=52 ad=60.3 as=61.5 pd=432.3 ps=440.4 $ always on, 1 um a unit like the bit switches
+
 * master diode and dump
-xmaster TB TB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one sixteenth of a tail unit
-xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ holds the off switches near TB
+xmaster TB TB VSS VSS sky130_fd_pr__nfet_01v8 w=13.35 l=0.5 nf=1 ad=3.87 as=3.87 pd=27.28 ps=27.28 $ 1/18 of a tail unit, 1.5 mA a unit at code 32 with its drain at 0.17 V
+xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=13.35 l=0.5 nf=1 ad=3.87 as=3.87 pd=27.28 ps=27.28 $ same as xmaster, holds the off switches near TB
 
 * fixed bias NB
 xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ twenty unit fingers for 20 uA
@@ -220,20 +374,23 @@ xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against kicks from the
 cw_nb NB VSS 0.1p
 
 * start-up bias NBOOT
-xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po w=1 l=156 $ 51 kohm for 20 uA
+xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm for 20 uA
 xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same diode as NB
 
 * sense mirror into RREF
+* The RREF leg is 0.971 of the sense leg, so calibration sets the tail 3% above
+* 12 mA. The load loses that to the 1.3 ohm of bond wire and line in series
+* with its termination and to the followers' imbalance between data states.
 xmir_in sense_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ 1.5 uA/um keeps SENSE above 0.5 V at ss_cold
 xcas_in SENSE casc sense_top sense_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ same density as the mirror, bulk on source
-xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xmir_in
-xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xcas_in
+xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=932 l=0.25 nf=48 ad=135.1 as=140.8 pd=945.5 ps=984.9 $ 0.971 of xmir_in, see below
+xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=932 l=0.25 nf=48 ad=135.1 as=140.8 pd=945.5 ps=984.9 $ same density as xmir_out
 cw_sense SENSE VSS 0.05p
 
 * cascode bias, off and pulled up while CALEN is low
-xcasc casc casc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high density sets the mirror Vsd
-xcasc_sink casc NB casc_en VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of NB, 10 uA
-xcasc_en casc_en calen_buf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop switch
+xcasc casc casc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the mirror out of triode, 0.35 V of Vsd at ss_cold
+xcasc_sink casc NB casc_en VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA like NB, slews the cascode gates in about 100 ns
+xcasc_en casc_en calen_buf VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop switch
 xcasc_off casc calen_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pull-up
 
 .ends dac

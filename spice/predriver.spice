@@ -1,47 +1,58 @@
 * Data predriver
 
-.subckt predriver DIN GP GN NB VDD VSS
+.subckt predriver DIN CALEN GP GN NB VDD VSS
 
-* bias mirror from NB
-xmbias pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2x NB diode, 40 uA
-xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA with Vsg under 1.3 V at ss_cold
-xmpmirror ntail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 5x, 200 uA into the tail diode
-xmndiode ntail ntail VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA/um, same density as the tails
+* Bias the tails from NB
+xmbias pbias NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2x the NB diode, 40 uA
+xmpdiode pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ long channel so the mirrors hold their ratio over Vsd
+xmpmirror1 ntail1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ 5x, 200 uA
+xmndiode1 ntail1 ntail1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA/um, same density as the first tail
+xmpmirror2 ntail2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5 $ 5x, own diode keeps stage 2 kickback off the first tail
+xmndiode2 ntail2 ntail2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 uA/um, same density as the second tail
 
-* reference at 5/8 VDD
-xrref1 VDD ref1 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref2 ref1 ref2 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref3 ref2 vref VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref4 vref ref4 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref5 ref4 ref5 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref6 ref5 ref6 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref7 ref6 ref7 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xrref8 ref7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10
-xcref vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds vref against tail kickback
+* Shift DIN to VDD/4 + 3/4 DIN
+xrshift DIN dshift VSS sky130_fd_pr__res_high_po_1p41 l=1 $ 510 ohm unit
+xrpull1 VDD pull1 VSS sky130_fd_pr__res_high_po_1p41 l=1 $ three units, 3/4 of DIN reaches the gate
+xrpull2 pull1 pull2 VSS sky130_fd_pr__res_high_po_1p41 l=1
+xrpull3 pull2 dshift VSS sky130_fd_pr__res_high_po_1p41 l=1
+xcshift DIN dshift sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about three times the gate and junction load on dshift
 
-* Shift DIN to VDD/4 + 3/4 DIN so that the reference device sits at 5/8 VDD.
-* The divider is compensated by the MIM across the lower leg, and its DC ratio
-* keeps the threshold at exactly VDD/2 in terms of DIN.
-xrshift DIN dshift VSS sky130_fd_pr__res_high_po w=1.41 l=1
-xrpull1 VDD pull1 VSS sky130_fd_pr__res_high_po w=1.41 l=1
-xrpull2 pull1 pull2 VSS sky130_fd_pr__res_high_po w=1.41 l=1
-xrpull3 pull2 dshift VSS sky130_fd_pr__res_high_po w=1.41 l=1
-xcshift DIN dshift sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ three times the input pair gate
+* Build the reference at 5/8 VDD
+* The reference gate sees the same network as the DIN gate, driven from a decoupled VDD/2,
+* so both gates have equal source impedance and equal kickback from the tail.
+xrmidt1 VDD midt1 VSS sky130_fd_pr__res_high_po_1p41 l=1 $ four units, loaded by the reference network
+xrmidt2 midt1 midt2 VSS sky130_fd_pr__res_high_po_1p41 l=1
+xrmidt3 midt2 midt3 VSS sky130_fd_pr__res_high_po_1p41 l=1
+xrmidt4 midt3 vmid VSS sky130_fd_pr__res_high_po_1p41 l=1
+xrmidb1 vmid midb1 VSS sky130_fd_pr__res_high_po_1p41 l=1 $ two units, vmid at exactly VDD/2 under that load
+xrmidb2 midb1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=1
+xcmid vmid VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, vmid stands in for the DIN pad
+xrrshift vmid vref VSS sky130_fd_pr__res_high_po_1p41 l=1 $ copy of xrshift
+xrrpull1 VDD rpull1 VSS sky130_fd_pr__res_high_po_1p41 l=1 $ copy of xrpull1 to xrpull3
+xrrpull2 rpull1 rpull2 VSS sky130_fd_pr__res_high_po_1p41 l=1
+xrrpull3 rpull2 vref VSS sky130_fd_pr__res_high_po_1p41 l=1
+xcrshift vmid vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ copy of xcshift
 
-* first stage
-xmtail1 tail1 ntail VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 6 mA, clips at the first stage low level
-xmin1 stage1n dshift tail1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ reference side at 5/8 VDD must sink 6 mA at ss_cold
-xmref1 stage1p vref tail1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9 $ matched to the DIN side for a VDD/2 threshold
-xrload1n VDD stage1n VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ 260 ohm, 45 ps into the second stage gates
-xrload1p VDD stage1p VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ 260 ohm, 45 ps into the second stage gates
+* First stage
+xmtail1 tail1 ntail1 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 9.6 mA saturated, clips at the stage 1 low level
+xmin1 stage1n dshift tail1 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ reference side at 5/8 VDD must pull stage1p low at ss_cold
+xmhold stage1n CALEN tail1 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ gate at VDD outdrives the reference, holds GP high
+xmref1 stage1p vref tail1 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ matched to xmin1 for the VDD/2 threshold
+xmholdd stage1p VSS tail1 VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ off dummy of xmhold, equal load on stage1p and tail1
+xrload1n1 VDD stage1n VSS sky130_fd_pr__res_high_po_2p85 l=2.1 $ two legs make 190 ohm
+xrload1n2 VDD stage1n VSS sky130_fd_pr__res_high_po_2p85 l=2.1
+xrload1p1 VDD stage1p VSS sky130_fd_pr__res_high_po_2p85 l=2.1 $ two legs make 190 ohm
+xrload1p2 VDD stage1p VSS sky130_fd_pr__res_high_po_2p85 l=2.1
 
-* second stage
-xmtail2 tail2 ntail VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ 32 mA, runs into triode at the 0.3 V clip
-xmoutp GP stage1n tail2 VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ pulls 25 mA to the clip with the gate at VDD
-xmoutn GN stage1p tail2 VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ pulls 25 mA to the clip with the gate at VDD
-xrload2p1 VDD GP VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ two legs make 65 ohm, RC edge into 0.55 pF
-xrload2p2 VDD GP VSS sky130_fd_pr__res_high_po w=5.73 l=1
-xrload2n1 VDD GN VSS sky130_fd_pr__res_high_po w=5.73 l=1 $ two legs make 65 ohm, RC edge into 0.55 pF
-xrload2n2 VDD GN VSS sky130_fd_pr__res_high_po w=5.73 l=1
+* Second stage
+xmtail2 tail2 ntail2 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ 30 mA saturated, in triode at the clip
+xmoutp GP stage1n tail2 VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=17 ad=26.1 as=26.1 pd=185.2 ps=185.2 $ low level under 0.45 V at ff_hot
+xmoutn GN stage1p tail2 VSS sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=17 ad=26.1 as=26.1 pd=185.2 ps=185.2 $ low level under 0.45 V at ff_hot
+xrload2p1 VDD GP VSS sky130_fd_pr__res_high_po_5p73 l=3.05 $ three legs make 80 ohm into about 0.6 pF, edge traded for supply current
+xrload2p2 VDD GP VSS sky130_fd_pr__res_high_po_5p73 l=3.05
+xrload2p3 VDD GP VSS sky130_fd_pr__res_high_po_5p73 l=3.05
+xrload2n1 VDD GN VSS sky130_fd_pr__res_high_po_5p73 l=3.05 $ three legs make 80 ohm into about 0.6 pF, edge traded for supply current
+xrload2n2 VDD GN VSS sky130_fd_pr__res_high_po_5p73 l=3.05
+xrload2n3 VDD GN VSS sky130_fd_pr__res_high_po_5p73 l=3.05
 
 .ends predriver

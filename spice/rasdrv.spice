@@ -9,16 +9,16 @@
 .subckt rasdrv DIN OUT VTT VREF RREF CLK CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CALEN VDD VSS
 
 * Data path
-xpre DIN GP GN NB VDD VSS predriver
+xpre DIN CALEN GP GN NB VDD VSS predriver
 xout GP GN OUT VTT TB TAILF VSS outpair
-xrep GP GN OUT TB NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS replica
+xrep GP GN OUT TB TR NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS replica
 
 * Servo, reference and sense cascode amplifiers
 xservo SRF OUTF KNOB NB VDD VSS opamp
 xrefamp REFP REFN REFG NBOOT VDD VSS opamp
-xcasamp TAILF SDRN CASG NB VDD VSS opamp
+xcasamp TAILF SDRN CASG NB VDD VSS opamp ccw=56
 
 * Bias, tail DAC and calibration comparator
-xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB NB NBOOT VDD VSS dac
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT VDD VSS dac
 xcmp CLK RREF VREF CMP VDD VSS strongarm
 .ends rasdrv

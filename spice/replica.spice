@@ -1,13 +1,50 @@
 * Replica and follower termination
-.subckt replica GP GN OUT TB NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS
+.subckt replica GP GN OUT TB TR NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS
 
-* Replica load
-xrrep VDD RN VSS sky130_fd_pr__res_high_po w=5.73 l=5.7 $ 400 ohm, 0.6 V at 1.5 mA
+* Replica load, the segment of the reference resistor
+xrrep1a VDD rrep1a VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ 4 series by 9 parallel, 370 ohm, 0.15 V per segment
+xrrep1b rrep1a rrep1b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep1c rrep1b rrep1c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep1d rrep1c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep2a VDD rrep2a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep2b rrep2a rrep2b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep2c rrep2b rrep2c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep2d rrep2c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep3a VDD rrep3a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep3b rrep3a rrep3b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep3c rrep3b rrep3c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep3d rrep3c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep4a VDD rrep4a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep4b rrep4a rrep4b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep4c rrep4b rrep4c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep4d rrep4c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep5a VDD rrep5a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep5b rrep5a rrep5b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep5c rrep5b rrep5c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep5d rrep5c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep6a VDD rrep6a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep6b rrep6a rrep6b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep6c rrep6b rrep6c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep6d rrep6c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep7a VDD rrep7a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep7b rrep7a rrep7b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep7c rrep7b rrep7c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep7d rrep7c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep8a VDD rrep8a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep8b rrep8a rrep8b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep8c rrep8b rrep8c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep8d rrep8c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep9a VDD rrep9a VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep9b rrep9a rrep9b VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep9c rrep9b rrep9c VSS sky130_fd_pr__res_high_po_1p41 l=2.3
+xrrep9d rrep9c RN VSS sky130_fd_pr__res_high_po_1p41 l=2.3
 
 * Replica pair and tail unit
 xrsw_a RN GP RTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 1/8 of the main switch
 xrsw_b VDD GN RTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 1/8 of the main switch
-xrtail RTAIL TB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ tail unit
+xrtail RTAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ tail unit on its own diode
+xrdiode TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3 $ a quarter unit, large for Vrep matching
+cw_tr TR VSS 50f
 
 * Feed-forward from the opposite predriver output
 xcff RN GN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, charge for the RN step
@@ -33,44 +70,44 @@ xsk8 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.
 xskr SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
 
 * Degenerated knob
-xknob RN KNOB KS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ up to 1.7 mA at ff_hot
-xrdeg KS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.4 $ 150 ohm, flattens the knob gm
+xknob RN KNOB KS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.6 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9 $ up to 1.9 mA at ff_hot, long so its current holds when RN steps
+xrdeg KS VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.45 $ 150 ohm, flattens the knob gm
 
 * Sense unit and cascode
 xsense SDRN TB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ tail unit
 xcas SENSE CASG SDRN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.7 ps=82.3 $ 1.5 mA with 0.5 V of Vds
 
 * OUT divider and filter, 3 units of 40 kohm
-xro1 OUT ro1 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5 $ 40 kohm unit
-xro2 ro1 OUTF VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xro3 OUTF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
+xro1 OUT ro1 VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ 40 kohm unit
+xro2 ro1 OUTF VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xro3 OUTF VSS VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xco OUTF VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, 5 MHz with 27 kohm
 
 * SR divider and filter, 24 units, 8 times the OUT divider
-xrs1 SR rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs4 rs3 rs4 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs6 rs5 rs6 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs7 rs6 rs7 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs9 rs8 rs9 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs10 rs9 rs10 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs12 rs11 rs12 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs13 rs12 rs13 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs14 rs13 rs14 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs15 rs14 rs15 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs16 rs15 SRF VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs17 SRF rs17 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs18 rs17 rs18 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs19 rs18 rs19 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs20 rs19 rs20 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs21 rs20 rs21 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs22 rs21 rs22 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs23 rs22 rs23 VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
-xrs24 rs23 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.5
+xrs1 SR rs1 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs2 rs1 rs2 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs3 rs2 rs3 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs4 rs3 rs4 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs5 rs4 rs5 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs6 rs5 rs6 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs7 rs6 rs7 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs8 rs7 rs8 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs9 rs8 rs9 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs10 rs9 rs10 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs11 rs10 rs11 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs12 rs11 rs12 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs13 rs12 rs13 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs14 rs13 rs14 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs15 rs14 rs15 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs16 rs15 SRF VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs17 SRF rs17 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs18 rs17 rs18 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs19 rs18 rs19 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs20 rs19 rs20 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs21 rs20 rs21 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs22 rs21 rs22 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
+xrs24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xcs SRF VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, same pole as xco
 
 * Wire loads

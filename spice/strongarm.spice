@@ -3,9 +3,9 @@
 
 * Input filters
 * Both inputs get the same RC, so the kickback of the input pair dips them equally.
-xrfp INP INPF VSS sky130_fd_pr__res_high_po w=0.35 l=0.7 $ 1.5 kohm, kickback offset under 1 mV
+xrfp INP INPF VSS sky130_fd_pr__res_high_po_0p35 l=0.85 $ 1.5 kohm, kickback offset under 1 mV
 xcfp INPF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF holds the gate at decision
-xrfn INN INF VSS sky130_fd_pr__res_high_po w=0.35 l=0.7 $ matches xrfp
+xrfn INN INF VSS sky130_fd_pr__res_high_po_0p35 l=0.85 $ matches xrfp
 xcfn INF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ matches xcfp
 
 * Clocked tail

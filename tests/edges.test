@@ -79,6 +79,21 @@ tcltest::test late {a stream later than one bit, led by a one, has no error} -bo
     figure $text bit_errors
 } -result 0
 
+tcltest::test dcd_clean {equal edges give no duty-cycle distortion} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_clean.txt]]
+    list [expr {[figure $text dcd_ps] < 0.5}] [near [figure $text one_width_ps] 800.0 0.002]
+} -result {1 1}
+
+tcltest::test dcd_wide_ones {ones 20 ps wider than zeros} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_wide_ones.txt]]
+    list [near [figure $text dcd_ps] 20.0 0.05] [near [figure $text one_width_ps] 810.0 0.002] [near [figure $text zero_width_ps] 790.0 0.002]
+} -result {1 1 1}
+
+tcltest::test dcd_wide_zeros {zeros 20 ps wider than ones} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_wide_zeros.txt]]
+    list [near [figure $text dcd_ps] 20.0 0.05] [near [figure $text one_width_ps] 790.0 0.002] [near [figure $text zero_width_ps] 810.0 0.002]
+} -result {1 1 1}
+
 tcltest::test polarity {the wrong polarity fails every bit} -body {
     set text [run_edges --info [file join $cases prbs_info.txt] --errors [file join $cases prbs_clean.txt]]
     figure $text bit_errors

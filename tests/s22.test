@@ -57,3 +57,12 @@ tcltest::test garbled {a short row fails} -body {
 tcltest::test missing {a missing file fails} -body {
     run_s22 zero=[file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {*cannot read*}
+
+tcltest::test total_ab {a named total takes the worst, worse file second} -body {
+    set text [run_s22 --total s22_offcode_db low_zero=[file join $cases z_75_ohm.txt] high_one=[file join $cases z_100_ohm.txt]]
+    list [figure $text s22_offcode_db] [figure $text s22_low_zero_db] [regexp -line {^s22_db =} $text]
+} -result {-9.542 -13.979 0}
+
+tcltest::test total_ba {a named total takes the worst, worse file first} -body {
+    figure [run_s22 --total s22_offcode_db low_zero=[file join $cases z_100_ohm.txt] high_one=[file join $cases z_75_ohm.txt]] s22_offcode_db
+} -result -9.542

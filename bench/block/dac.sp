@@ -1,91 +1,68 @@
-* DAC block bench
+* DAC block testbench
 .include ../../spice/dac.spice
 .include ../../spice/opamp.spice
 
-* ramp the supplies over 10 us
+* Tail drain in the one state, lower at the low supply
+.param one_state_drain={vdd < 1.7 ? 0.13 : 0.17}
+
+* Ramp the supplies over 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vdd_op vdd_op 0 pwl(0 0 10u {vdd})
 
-* reference through its pad
+* Reference through its pad
 vref vref_src 0 0.9
 rvref vref_src VREF 50
 cpad_vref VREF 0 0.15p
 
-* reference op-amp
+* Reference op-amp
 xop REFP REFN REFG NBOOT vdd_op 0 opamp
 
-* block
-xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB NB NBOOT vdd 0 dac
+* Block and the replica's TR diode
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT vdd 0 dac
+vtr_meas TR tr_diode 0
+xtrdiode tr_diode TR 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
-* sweep every code for 100 ns, then step the MSB
-vcode0 code0_src 0 pwl(
-+ 0 0 14.1u 0 14.1005u {vdd} 14.2u {vdd} 14.2005u 0 14.3u 0 14.3005u {vdd}
-+ 14.4u {vdd} 14.4005u 0 14.5u 0 14.5005u {vdd} 14.6u {vdd} 14.6005u 0 14.7u 0 14.7005u {vdd}
-+ 14.8u {vdd} 14.8005u 0 14.9u 0 14.9005u {vdd} 15u {vdd} 15.0005u 0 15.1u 0 15.1005u {vdd}
-+ 15.2u {vdd} 15.2005u 0 15.3u 0 15.3005u {vdd} 15.4u {vdd} 15.4005u 0 15.5u 0 15.5005u {vdd}
-+ 15.6u {vdd} 15.6005u 0 15.7u 0 15.7005u {vdd} 15.8u {vdd} 15.8005u 0 15.9u 0 15.9005u {vdd}
-+ 16u {vdd} 16.0005u 0 16.1u 0 16.1005u {vdd} 16.2u {vdd} 16.2005u 0 16.3u 0 16.3005u {vdd}
-+ 16.4u {vdd} 16.4005u 0 16.5u 0 16.5005u {vdd} 16.6u {vdd} 16.6005u 0 16.7u 0 16.7005u {vdd}
-+ 16.8u {vdd} 16.8005u 0 16.9u 0 16.9005u {vdd} 17u {vdd} 17.0005u 0 17.1u 0 17.1005u {vdd}
-+ 17.2u {vdd} 17.2005u 0 17.3u 0 17.3005u {vdd} 17.4u {vdd} 17.4005u 0 17.5u 0 17.5005u {vdd}
-+ 17.6u {vdd} 17.6005u 0 17.7u 0 17.7005u {vdd} 17.8u {vdd} 17.8005u 0 17.9u 0 17.9005u {vdd}
-+ 18u {vdd} 18.0005u 0 18.1u 0 18.1005u {vdd} 18.2u {vdd} 18.2005u 0 18.3u 0 18.3005u {vdd}
-+ 18.4u {vdd} 18.4005u 0 18.5u 0 18.5005u {vdd} 18.6u {vdd} 18.6005u 0 18.7u 0 18.7005u {vdd}
-+ 18.8u {vdd} 18.8005u 0 18.9u 0 18.9005u {vdd} 19u {vdd} 19.0005u 0 19.1u 0 19.1005u {vdd}
-+ 19.2u {vdd} 19.2005u 0 19.3u 0 19.3005u {vdd} 19.4u {vdd} 19.4005u 0 19.5u 0 19.5005u {vdd}
-+ 19.6u {vdd} 19.6005u 0 19.7u 0 19.7005u {vdd} 19.8u {vdd} 19.8005u 0 19.9u 0 19.9005u {vdd}
-+ 20u {vdd} 20.0005u 0 20.1u 0 20.1005u {vdd} 20.2u {vdd} 20.2005u 0 20.3u 0 20.3005u {vdd}
-+ 20.7u {vdd} 20.7005u 0)
-rcode0 code0_src CODE0 500
-vcode1 code1_src 0 pwl(
-+ 0 0 14.2u 0 14.2005u {vdd} 14.4u {vdd} 14.4005u 0 14.6u 0 14.6005u {vdd}
-+ 14.8u {vdd} 14.8005u 0 15u 0 15.0005u {vdd} 15.2u {vdd} 15.2005u 0 15.4u 0 15.4005u {vdd}
-+ 15.6u {vdd} 15.6005u 0 15.8u 0 15.8005u {vdd} 16u {vdd} 16.0005u 0 16.2u 0 16.2005u {vdd}
-+ 16.4u {vdd} 16.4005u 0 16.6u 0 16.6005u {vdd} 16.8u {vdd} 16.8005u 0 17u 0 17.0005u {vdd}
-+ 17.2u {vdd} 17.2005u 0 17.4u 0 17.4005u {vdd} 17.6u {vdd} 17.6005u 0 17.8u 0 17.8005u {vdd}
-+ 18u {vdd} 18.0005u 0 18.2u 0 18.2005u {vdd} 18.4u {vdd} 18.4005u 0 18.6u 0 18.6005u {vdd}
-+ 18.8u {vdd} 18.8005u 0 19u 0 19.0005u {vdd} 19.2u {vdd} 19.2005u 0 19.4u 0 19.4005u {vdd}
-+ 19.6u {vdd} 19.6005u 0 19.8u 0 19.8005u {vdd} 20u {vdd} 20.0005u 0 20.2u 0 20.2005u {vdd}
-+ 20.7u {vdd} 20.7005u 0)
-rcode1 code1_src CODE1 500
-vcode2 code2_src 0 pwl(
-+ 0 0 14.4u 0 14.4005u {vdd} 14.8u {vdd} 14.8005u 0 15.2u 0 15.2005u {vdd}
-+ 15.6u {vdd} 15.6005u 0 16u 0 16.0005u {vdd} 16.4u {vdd} 16.4005u 0 16.8u 0 16.8005u {vdd}
-+ 17.2u {vdd} 17.2005u 0 17.6u 0 17.6005u {vdd} 18u {vdd} 18.0005u 0 18.4u 0 18.4005u {vdd}
-+ 18.8u {vdd} 18.8005u 0 19.2u 0 19.2005u {vdd} 19.6u {vdd} 19.6005u 0 20u 0 20.0005u {vdd}
-+ 20.7u {vdd} 20.7005u 0)
-rcode2 code2_src CODE2 500
-vcode3 code3_src 0 pwl(
-+ 0 0 14.8u 0 14.8005u {vdd} 15.6u {vdd} 15.6005u 0 16.4u 0 16.4005u {vdd}
-+ 17.2u {vdd} 17.2005u 0 18u 0 18.0005u {vdd} 18.8u {vdd} 18.8005u 0 19.6u 0 19.6005u {vdd}
-+ 20.7u {vdd} 20.7005u 0)
-rcode3 code3_src CODE3 500
-vcode4 code4_src 0 pwl(
-+ 0 0 15.6u 0 15.6005u {vdd} 17.2u {vdd} 17.2005u 0 18.8u 0 18.8005u {vdd}
-+ 20.7u {vdd} 20.7005u 0 21.1u 0 21.1005u {vdd} 21.5u {vdd} 21.5005u 0)
-rcode4 code4_src CODE4 500
-vcode5 code5_src 0 pwl(
-+ 0 0 17.2u 0 17.2005u {vdd} 20.4u {vdd} 20.4005u 0 20.7u 0 20.7005u {vdd}
-+ 21.1u {vdd} 21.1005u 0 21.5u 0 21.5005u {vdd})
-rcode5 code5_src CODE5 500
-vcalen calen_src 0 pwl(0 0 13.5u 0 13.5005u {vdd} 21.9u {vdd} 21.9005u 0)
-rcalen calen_src CALEN 500
+* Codes 0, 16, 32, 48 and 63 with CALEN low, then steps 32, 48, 32, 16 with CALEN high
+vcode0 code0_src 0 pwl(0 0 13.2u 0 13.2005u {vdd} 13.5u {vdd} 13.5005u 0)
+rcode0 code0_src CODE0 1k
+vcode1 code1_src 0 pwl(0 0 13.2u 0 13.2005u {vdd} 13.5u {vdd} 13.5005u 0)
+rcode1 code1_src CODE1 1k
+vcode2 code2_src 0 pwl(0 0 13.2u 0 13.2005u {vdd} 13.5u {vdd} 13.5005u 0)
+rcode2 code2_src CODE2 1k
+vcode3 code3_src 0 pwl(0 0 13.2u 0 13.2005u {vdd} 13.5u {vdd} 13.5005u 0)
+rcode3 code3_src CODE3 1k
+vcode4 code4_src 0 pwl(0 0 12.3u 0 12.3005u {vdd} 12.6u {vdd} 12.6005u 0 12.9u 0 12.9005u {vdd}
++ 13.5u {vdd} 13.5005u 0 14.3u 0 14.3005u {vdd} 14.7u {vdd} 14.7005u 0 15.1u 0 15.1005u {vdd})
+rcode4 code4_src CODE4 1k
+vcode5 code5_src 0 pwl(0 0 12.6u 0 12.6005u {vdd} 15.1u {vdd} 15.1005u 0)
+rcode5 code5_src CODE5 1k
+vcalen calen_src 0 pwl(0 0 13.5u 0 13.5005u {vdd})
+rcalen calen_src CALEN 1k
 
-* load TB with the ten tail units and their wiring
-xtail0 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail1 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail2 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail3 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail4 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail5 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail6 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail7 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail8 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-xtail9 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=241.28 ps=301.6
-vtail tail_drain 0 0.3
+* Eight tail units with their drains in the one state
+xtail0 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail1 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail2 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail3 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail4 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail5 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail6 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtail7 tail_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+vtail tail_drain 0 {one_state_drain}
 ctb_wire TB 0 0.2p
 
-* load NB with the replica sinks and two op-amp bias stacks
+* Sense unit, drain held like the tail
+xsense sense_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+vsense_drain sense_drain 0 {one_state_drain}
+
+* Copy the sense unit current into a sink on SENSE
+* The sink stands in for the replica's cascode, and it drops out like that cascode once CALEN turns the mirror off.
+fsense 0 sink_gate vsense_drain -1
+xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
+xsink sense_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
+vsense_meas SENSE sense_sink 0
+
+* Load NB with the replica sinks and two op-amp bias stacks
 xsink0 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
 xsink1 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
 xsink2 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
@@ -107,140 +84,160 @@ xstack1_3 stack1_3 NB 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 vstack1 stack1_top 0 0.5
 vnb_drain nb_drain 0 0.8
 
-* sink the sense unit current from SENSE
-isense 0 sink_gate pwl(0 0 13.5u 0 13.51u 1.5m 14.8u 1.5m 14.81u 1.0m 15.4u 1.0m 15.41u 2.0m 16u 2.0m 16.01u 1.5m)
-xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
-xsink sense_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
-vsense_meas SENSE sense_sink 0
-
-* external reference resistor, pad and comparator input
+* External reference resistor, pad and comparator input
 vrref_meas RREF rref_res 0
 rrref rref_res 0 {rref}
 cpad_rref RREF 0 0.15p
 xcmp_in 0 RREF 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 .control
-save v(TB) v(NB) v(NBOOT) v(REFP) v(REFN) v(REFG) v(SENSE) v(RREF)
-save i(vdd) i(vdd_op) i(vtail) i(vsense_meas) i(vrref_meas)
-save @m.xdac.xmaster.msky130_fd_pr__nfet_01v8[id] @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id]
-save v(xdac.casc) v(xdac.sense_top) v(xdac.rref_top) v(xdac.pbias) v(xdac.dump) v(xdac.src5)
-echo "running the 22.3 us transient"
-tran 1n 22.3u
+save v(TB) v(NB) v(NBOOT) v(REFP) v(REFN) v(REFG) v(SENSE) v(RREF) v(TR)
+save i(vdd) i(vdd_op) i(vtail) i(vsense_meas) i(vrref_meas) i(vtr_meas)
+save @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id]
+echo "running the 15.5 us transient"
+tran 1n 15.5u
 
-let im = @m.xdac.xmaster.msky130_fd_pr__nfet_01v8[id]
-let itail = -i(vtail)
+let itail = -i(vtail) / 8
 
-* check the bias settled after the supply ramp
-meas tran tb_start find v(TB) at=13.4u
-meas tran nb_start find v(NB) at=13.4u
-meas tran refn_start find v(REFN) at=13.4u
-let early = time lt 13.45u
-let err_tb = abs(v(TB) - tb_start) * early
-let err_nb = abs(v(NB) - nb_start) * early
-let err_refn = abs(v(REFN) - refn_start) * early
-meas tran t_tb when err_tb=1m cross=last
-meas tran t_nb when err_nb=1m cross=last
-meas tran t_refn when err_refn=1m cross=last
-let startup_us = (vecmax(t_tb) - 10u) * 1e6
-if t_nb > t_tb
-  let startup_us = (t_nb - 10u) * 1e6
-end
-if t_refn > (startup_us * 1e-6 + 10u)
-  let startup_us = (t_refn - 10u) * 1e6
-end
-
-* measure the MSB steps against a quarter LSB
-meas tran itail32 find itail at=21.095u
-meas tran itail16 find itail at=21.495u
-meas tran itail32_back find itail at=21.895u
-let band = 0.002 * itail32
-let err_up = abs(itail - itail32) * (time gt 20.7u) * (time lt 21.095u)
-let err_down = abs(itail - itail16) * (time gt 21.1u) * (time lt 21.495u)
-let err_back = abs(itail - itail32_back) * (time gt 21.5u) * (time lt 21.895u)
-meas tran t_up when err_up=$&band cross=last
-meas tran t_down when err_down=$&band cross=last
-meas tran t_back when err_back=$&band cross=last
-let settle_up_ns = (t_up - 20.7u) * 1e9
-let settle_down_ns = (t_down - 21.1u) * 1e9
-let settle_back_ns = (t_back - 21.5u) * 1e9
-let settle_ns = settle_up_ns
-if settle_down_ns > settle_ns
-  let settle_ns = settle_down_ns
-end
-if settle_back_ns > settle_ns
-  let settle_ns = settle_back_ns
-end
-
-* read the master current and the half-LSB step
-meas tran im0 find im at=14.098u
-meas tran im63 find im at=20.398u
-meas tran im32 find im at=21.895u
-meas tran im32_half find im at=22.295u
-let imaster0_ua = im0 * 1e6
-let imaster32_ua = im32 * 1e6
-let imaster63_ua = im63 * 1e6
-let half_lsb_ua = (im32_half - im32) * 1e6
-let tail32_ma = itail32_back * 1e3
-
-* compare the sense mirror legs
-meas tran isense find i(vsense_meas) at=21.89u
-meas tran irref find i(vrref_meas) at=21.89u
-meas tran isense_low find i(vsense_meas) at=15.39u
-meas tran irref_low find i(vrref_meas) at=15.39u
-meas tran isense_high find i(vsense_meas) at=15.99u
-meas tran irref_high find i(vrref_meas) at=15.99u
-meas tran isense_off find i(vsense_meas) at=22.29u
-meas tran irref_off find i(vrref_meas) at=22.29u
-meas tran vrref find v(RREF) at=21.89u
-meas tran vsd_in find v(xdac.sense_top) at=21.89u
-meas tran vsd_out find v(xdac.rref_top) at=21.89u
-let mirror_error_pct = (irref - isense) / isense * 100
-let mirror_error_1ma_pct = (irref_low - isense_low) / isense_low * 100
-let mirror_error_2ma_pct = (irref_high - isense_high) / isense_high * 100
-let vsd_mismatch_mv = (vsd_in - vsd_out) * 1e3
-let sense_off_ua = isense_off * 1e6
-let rref_off_ua = irref_off * 1e6
-
-* check the reference loop and supply current
-meas tran vrefn find v(REFN) at=21.89u
-meas tran vrefp find v(REFP) at=21.89u
-meas tran ipass find @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id] at=21.89u
-meas tran idd_cal find i(vdd) at=21.89u
-meas tran idd_low find i(vdd) at=22.29u
-meas tran idd_op find i(vdd_op) at=21.89u
-meas tran tb_v find v(TB) at=21.89u
-meas tran nb_v find v(NB) at=21.89u
-meas tran nboot_v find v(NBOOT) at=21.89u
-meas tran refg_v find v(REFG) at=21.89u
-meas tran pbias_v find v(xdac.pbias) at=21.89u
-meas tran casc_v find v(xdac.casc) at=21.89u
-let vrefn_err_mv = (vrefn - vrefp) * 1e3
+echo "checking the bias after the supply ramp"
+meas tran tb_early find v(TB) at=11.8u
+meas tran tb_late find v(TB) at=11.99u
+let tb_drift_mv = (tb_late - tb_early) * 1e3
+meas tran ipass find @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id] at=12.29u
+meas tran vrefp find v(REFP) at=12.29u
+meas tran vrefn find v(REFN) at=12.29u
 let iref_ua = ipass * 1e6
-let idd_ua = (-idd_cal - isense - irref) * 1e6
-let idd_calen_low_ua = -idd_low * 1e6
+let vrefp_mv = vrefp * 1e3
+let vrefn_error_mv = (vrefn - vrefp) * 1e3
+
+echo "reading the tail unit at codes 0 to 63, CALEN low"
+meas tran tail0 find itail at=12.29u
+meas tran tail16 find itail at=12.59u
+meas tran tail32 find itail at=12.89u
+meas tran tail48 find itail at=13.19u
+meas tran tail63 find itail at=13.49u
+let tail0_ma = tail0 * 1e3
+let tail32_ma = tail32 * 1e3
+let tail63_ma = tail63 * 1e3
+let lsb_ua = (tail48 - tail16) / 32 * 1e6
+
+echo "interpolating the code for 1.5 mA a unit"
+let target = 1.5e-3
+let code_1p5ma = 16 * (target - tail0) / (tail16 - tail0)
+if target gt tail16
+  let code_1p5ma = 16 + 16 * (target - tail16) / (tail32 - tail16)
+end
+if target gt tail32
+  let code_1p5ma = 32 + 16 * (target - tail32) / (tail48 - tail32)
+end
+if target gt tail48
+  let code_1p5ma = 48 + 15 * (target - tail48) / (tail63 - tail48)
+end
+
+echo "reading TR and the supply at code 32, CALEN low"
+meas tran itr find i(vtr_meas) at=12.89u
+meas tran idd_low find i(vdd) at=12.89u
+meas tran idd_op find i(vdd_op) at=12.89u
+meas tran tb_v find v(TB) at=12.89u
+meas tran tr_v find v(TR) at=12.89u
+meas tran nb_v find v(NB) at=12.89u
+meas tran nboot_v find v(NBOOT) at=12.89u
+let tr_ua = itr * 1e6
+let idd_ua = -idd_low * 1e6
 let idd_opamp_ua = -idd_op * 1e6
 
-* read every code at the end of its slot
-linearize im
-let im_code = vector(64)
-let code = 0
-while code < 64
-  let index = 14098 + code * 100
-  let im_code[$&code] = im[$&index]
-  let code = code + 1
+echo "reading the half-LSB unit and the sense mirror, CALEN high"
+meas tran tail32_cal find itail at=14.29u
+let half_lsb = (tail32 - tail32_cal) / (lsb_ua * 1e-6)
+meas tran isense16 find i(vsense_meas) at=15.49u
+meas tran irref16 find i(vrref_meas) at=15.49u
+meas tran isense32 find i(vsense_meas) at=15.09u
+meas tran irref32 find i(vrref_meas) at=15.09u
+meas tran isense48 find i(vsense_meas) at=14.69u
+meas tran irref48 find i(vrref_meas) at=14.69u
+meas tran idd_cal find i(vdd) at=15.09u
+let mirror16_pct = (irref16 - isense16) / isense16 * 100
+let mirror32_pct = (irref32 - isense32) / isense32 * 100
+let mirror48_pct = (irref48 - isense48) / isense48 * 100
+let idd_cal_ua = (-idd_cal - isense32 - irref32) * 1e6
+
+echo "timing RREF after CALEN rises and RREF and the tail after each code step"
+meas tran rref32 find v(RREF) at=14.295u
+meas tran rref48 find v(RREF) at=14.695u
+meas tran rref32_back find v(RREF) at=15.095u
+meas tran rref16 find v(RREF) at=15.495u
+meas tran tail48_cal find itail at=14.695u
+meas tran tail32_back find itail at=15.095u
+meas tran tail16_cal find itail at=15.495u
+let rref_band = (rref48 - rref16) / 32 / 4
+let tail_band = lsb_ua * 1e-6 / 4
+let rref_band_mv = rref_band * 1e3
+let rref_lsb_mv = rref_band_mv * 4
+let step_up = (time gt 14.3u) * (time lt 14.695u)
+let step_down = (time gt 14.7u) * (time lt 15.095u)
+let step_swap = (time gt 15.1u) * (time lt 15.495u)
+let rref_error = abs(v(RREF) - rref48) * step_up + abs(v(RREF) - rref32_back) * step_down + abs(v(RREF) - rref16) * step_swap
+let tail_error = abs(itail - tail48_cal) * step_up + abs(itail - tail32_back) * step_down + abs(itail - tail16_cal) * step_swap
+let step_calen = (time gt 13.5u) * (time lt 14.295u)
+let calen_error = abs(v(RREF) - rref32) * step_calen
+meas tran t_rref_calen when calen_error=$&rref_band cross=last from=13.5u to=14.295u
+meas tran t_rref_up when rref_error=$&rref_band cross=last from=14.3u to=14.695u
+meas tran t_rref_down when rref_error=$&rref_band cross=last from=14.7u to=15.095u
+meas tran t_rref_swap when rref_error=$&rref_band cross=last from=15.1u to=15.495u
+meas tran t_tail_up when tail_error=$&tail_band cross=last from=14.3u to=14.695u
+meas tran t_tail_down when tail_error=$&tail_band cross=last from=14.7u to=15.095u
+meas tran t_tail_swap when tail_error=$&tail_band cross=last from=15.1u to=15.495u
+let rref_calen_ns = (t_rref_calen - 13.5u) * 1e9
+let rref_up_ns = (t_rref_up - 14.3u) * 1e9
+let rref_down_ns = (t_rref_down - 14.7u) * 1e9
+let rref_swap_ns = (t_rref_swap - 15.1u) * 1e9
+let tail_up_ns = (t_tail_up - 14.3u) * 1e9
+let tail_down_ns = (t_tail_down - 14.7u) * 1e9
+let tail_swap_ns = (t_tail_swap - 15.1u) * 1e9
+let rref_settle_ns = vecmax(rref_up_ns)
+if rref_down_ns gt rref_settle_ns
+  let rref_settle_ns = rref_down_ns
 end
-let steps = im_code[1,63] - im_code[0,62]
-let min_step_ua = vecmin(steps) * 1e6
-let max_step_ua = vecmax(steps) * 1e6
+if rref_swap_ns gt rref_settle_ns
+  let rref_settle_ns = rref_swap_ns
+end
+let tail_settle_ns = vecmax(tail_up_ns)
+if tail_down_ns gt tail_settle_ns
+  let tail_settle_ns = tail_down_ns
+end
+if tail_swap_ns gt tail_settle_ns
+  let tail_settle_ns = tail_swap_ns
+end
 
 echo "figures"
-print tran1.imaster0_ua tran1.imaster32_ua tran1.imaster63_ua tran1.half_lsb_ua
-print min_step_ua max_step_ua
-print tran1.settle_ns tran1.settle_up_ns tran1.settle_down_ns tran1.settle_back_ns
-print tran1.mirror_error_pct tran1.mirror_error_1ma_pct tran1.mirror_error_2ma_pct tran1.vsd_mismatch_mv
-print tran1.sense_off_ua tran1.rref_off_ua
-print tran1.vrefn_err_mv tran1.iref_ua tran1.startup_us
-print tran1.idd_ua tran1.idd_calen_low_ua tran1.idd_opamp_ua tran1.tail32_ma
-print tran1.tb_v tran1.nb_v tran1.nboot_v tran1.refg_v tran1.pbias_v tran1.casc_v tran1.vrref
+echo "iref_ua = $&iref_ua"
+echo "vrefp_mv = $&vrefp_mv"
+echo "vrefn_error_mv = $&vrefn_error_mv"
+echo "tb_drift_mv = $&tb_drift_mv"
+echo "tail0_ma = $&tail0_ma"
+echo "tail32_ma = $&tail32_ma"
+echo "tail63_ma = $&tail63_ma"
+echo "lsb_ua = $&lsb_ua"
+echo "code_1p5ma = $&code_1p5ma"
+echo "half_lsb = $&half_lsb"
+echo "tr_ua = $&tr_ua"
+echo "mirror16_pct = $&mirror16_pct"
+echo "mirror32_pct = $&mirror32_pct"
+echo "mirror48_pct = $&mirror48_pct"
+echo "rref_lsb_mv = $&rref_lsb_mv"
+echo "rref_band_mv = $&rref_band_mv"
+echo "rref_up_ns = $&rref_up_ns"
+echo "rref_down_ns = $&rref_down_ns"
+echo "rref_swap_ns = $&rref_swap_ns"
+echo "rref_settle_ns = $&rref_settle_ns"
+echo "tail_settle_ns = $&tail_settle_ns"
+echo "rref_calen_ns = $&rref_calen_ns"
+echo "idd_ua = $&idd_ua"
+echo "idd_cal_ua = $&idd_cal_ua"
+echo "idd_opamp_ua = $&idd_opamp_ua"
+echo "tb_v = $&tb_v"
+echo "tr_v = $&tr_v"
+echo "nb_v = $&nb_v"
+echo "nboot_v = $&nboot_v"
 .endc
 .end

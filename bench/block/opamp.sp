@@ -1,215 +1,210 @@
 * Op-amp block testbench
 .include ../../spice/opamp.spice
 
+* Miller capacitor width given to the sense cascode instance
+.param ccas=56
+
 * Draw the NB current from 0.3 V across poly, so it tracks the corners
 vref ref 0 0.3
-xrref ref refs 0 sky130_fd_pr__res_high_po w=1 l=45
+xrref ref refs 0 sky130_fd_pr__res_high_po_1p41 l=64
 vrefs refs 0 0
 
-* Hold OUT at oset through a DC-only loop for the open-loop runs
-vddol vddol 0 {vdd}
-fnbol 0 nbol vrefs 1
-xnbol nbol nbol 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcm cm 0 0.2
-rinol cm inpol 50k
-cinol inpol 0 1p
+* Hold OUT at 0.9 V through a DC-only loop, into a light and a heavy load
+vcm inp 0 0.2
 voset oset 0 0.9
-bfbol fbol 0 v = v(cm) + 0.2*(v(outol) - v(oset))
-lbrk fbol innol 1g
-cbrk innol acol 1
-vacol acol 0 dc 0 ac 1
-xol inpol innol outol nbol vddol 0 opamp
-xclol outol 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+vddl vddl 0 {vdd}
+fnbl 0 nbl vrefs 1
+xnbl nbl nbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bfbl fbl 0 v = v(inp) + 0.2*(v(outl) - v(oset))
+lbrkl fbl innl 1g
+cbrkl innl acl 1
+vacl acl 0 dc 0 ac 1
+xl inp innl outl nbl vddl 0 opamp
+xcll outl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+vddh vddh 0 {vdd}
+fnbh 0 nbh vrefs 1
+xnbh nbh nbh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+bfbh fbh 0 v = v(inp) + 0.2*(v(outh) - v(oset))
+lbrkh fbh innh 1g
+cbrkh innh ach 1
+vach ach 0 dc 0 ac 1
+xh inp innh outh nbh vddh 0 opamp
+xclh outh 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* Close unity followers at 0.4 V with light and heavy loads
-vddf vddf 0 {vdd}
-vinf inf 0 0.4
-rinf inf inpf 50k
-cinf inpf 0 1p
-fnbf1 0 nbf1 vrefs 1
-xnbf1 nbf1 nbf1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf1 inpf fbf1 outf1 nbf1 vddf 0 opamp
-vif1 fbf1 outf1 dc 0 ac 0
-iif1 0 outf1 dc 0 ac 0
-xclf1 outf1 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-fnbf5 0 nbf5 vrefs 1
-xnbf5 nbf5 nbf5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf5 inpf fbf5 outf5 nbf5 vddf 0 opamp
-vif5 fbf5 outf5 dc 0 ac 0
-iif5 0 outf5 dc 0 ac 0
-xclf5 outf5 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* Model the sense cascode loop
+* The loop-gain copy keeps the cascode drain on VDD and is broken at INN. Its INP sits behind the 44 kohm and 2 pF tail filter, as at the top level, because the pair's input capacitance couples INN into that node.
+vddc vddc 0 {vdd}
+isink 0 gsink 1.5m
+xsinkd gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
+vtaila taila 0 0.2
+xrtaila taila inpa 0 sky130_fd_pr__res_high_po_0p35 l=44.4
+xctaila inpa 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+fnba 0 nba vrefs 1
+xnba nba nba 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa inpa inna casga nba vddc 0 opamp ccw={ccas}
+lbrka sdrna inna 1g
+cbrka inna aca 1
+vaca aca 0 dc 0 ac 1
+xcasa vddc casga sdrna 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsinka sdrna gsink 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
 
-* Drive a pass device as in the reference loop, with a stepped input
-vdds vdds 0 {vdd}
-vdda vdda 0 {vdd}
-vins ins 0 pulse(0.05 0.4 2u 50n 50n 8u 20u)
-rins ins inps 50k
-cins inps 0 1p
-fnbs 0 nbs vrefs 1
-xnbs nbs nbs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs inps srcs outs nbs vdds 0 opamp
-vis gates outs dc 0 ac 0
-iis 0 outs dc 0 ac 0
-xpass vdda gates srcs 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs srcs 0 0 sky130_fd_pr__res_high_po w=1 l=45
-xcls outs 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* Start two copies with the cascode drain switched off, one with INP held at 0.2 V and one behind the tail filter
+vsw sw 0 pulse({vdd} 0 2u 1n 1n 10u 20u)
+vinpr inpr 0 0.2
+fnbr 0 nbr vrefs 1
+xnbr nbr nbr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr inpr sdrnr casgr nbr vddc 0 opamp ccw={ccas}
+xswr cdrnr sw vddc vddc sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=209.8 ps=230.78
+xcasr cdrnr casgr sdrnr 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsinkr sdrnr gsink 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
+vtailf tailf 0 0.2
+xrtailf tailf inpf 0 sky130_fd_pr__res_high_po_0p35 l=44.4
+xctailf inpf 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+fnbf 0 nbf vrefs 1
+xnbf nbf nbf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf inpf sdrnf casgf nbf vddc 0 opamp ccw={ccas}
+xswf cdrnf sw vddc vddc sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=209.8 ps=230.78
+xcasf cdrnf casgf sdrnf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xsinkf sdrnf gsink 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
 
 .control
 set width=200
 
-* Sweep the input common mode for headroom and open-loop gain
-echo open-loop runs at 50, 200 and 400 mV common mode
-set gain_min = 1000
+* Start the worst figures from marks no case gives
+let gain_min = 1e6
+let gbw_min = 1e12
+let gbw_max = 0
+let pm_min = 1e6
+let vos_max = 0
+let pair_margin = 1e6
+let tail_margin = 1e6
+let idd_ua = 0
+
+* Sweep the input common mode
 let cms = vector(3)
 let cms[0] = 0.05
 let cms[1] = 0.2
 let cms[2] = 0.4
 let k = 0
 while k < 3
-  let v0 = cms[k]
-  alter vcm dc = $&v0
-  op
-  let vtail = v(xol.tail)
-  let vsd_p1 = v(xol.tail) - v(xol.n1)
-  let vsd_p2 = v(xol.tail) - v(xol.nm)
-  let vsd_pair = vsd_p1
-  if vsd_p2 < vsd_p1
-    let vsd_pair = vsd_p2
-  end
-  let vsd_tail = v(vddol) - v(xol.tail)
-  let vdsat_tail = @m.xol.xpt.msky130_fd_pr__pfet_01v8[vdsat]
-  let vdsat_pair = @m.xol.xp2.msky130_fd_pr__pfet_01v8[vdsat]
-  let tagn = floor(v0*1000 + 0.5)
-  let vos_mv = (v(innol) - v(inpol))*1000
+  let cmv = cms[k]
+  alter vcm dc = $&cmv
+  let tagn = floor(cmv*1000 + 0.5)
   set tag = $&tagn
-  echo "vtail_cm$tag = $&vtail"
-  echo "vsd_tail_cm$tag = $&vsd_tail"
-  echo "vdsat_tail_cm$tag = $&vdsat_tail"
-  echo "vsd_pair_cm$tag = $&vsd_pair"
-  echo "vdsat_pair_cm$tag = $&vdsat_pair"
-  echo "vos_mv_cm$tag = $&vos_mv"
+  echo open-loop runs at $tag mV common mode
+
+  * Check that the pair and the tail stay saturated
+  op
+  let vsd_p1 = v(xl.tail) - v(xl.n1)
+  let vsd_p2 = v(xl.tail) - v(xl.nm)
+  let vdsat_p1 = @m.xl.xp1.msky130_fd_pr__pfet_01v8[vdsat]
+  let vdsat_p2 = @m.xl.xp2.msky130_fd_pr__pfet_01v8[vdsat]
+  let vsd_t = v(vddl) - v(xl.tail)
+  let vdsat_t = @m.xl.xpt.msky130_fd_pr__pfet_01v8[vdsat]
+  let m1 = (vsd_p1 - abs(vdsat_p1))*1000
+  let m2 = (vsd_p2 - abs(vdsat_p2))*1000
+  let mp = m1
+  if m2 < m1
+    let mp = m2
+  end
+  let mt = (vsd_t - abs(vdsat_t))*1000
+  let vos = (v(innl) - v(inp))*1e6
+  echo "pair_margin_mv_cm$tag = $&mp"
+  echo "tail_margin_mv_cm$tag = $&mt"
+  echo "vos_uv_cm$tag = $&vos"
+  if mp < pair_margin
+    let pair_margin = mp
+  end
+  if mt < tail_margin
+    let tail_margin = mt
+  end
+  if abs(vos) > vos_max
+    let vos_max = abs(vos)
+  end
+  if k = 1
+    let idd_ua = -i(vddl)*1e6
+  end
+
+  * Measure gain, GBW and phase margin into each load
   ac dec 20 1 100meg
-  let aol = -v(outol)/v(innol)
-  let gain_db = db(aol[0])
-  let aol_db = db(aol)
-  meas ac gbw_hz when aol_db=0
-  let gbw_mhz = gbw_hz/1e6
-  echo "gain_db_cm$tag = $&gain_db"
-  if gain_db < $gain_min
-    set gain_min = $&gain_db
+  foreach load l h
+    let aol = -v(out$load)/v(inn$load)
+    let aol_db = db(aol)
+    let aol_ph = 180 + cph(aol)*180/pi
+    let gain = aol_db[0]
+    meas ac gbw when aol_db=0
+    meas ac ph find aol_ph at=gbw
+    let gbw_mhz = gbw/1e6
+    echo "gain_db_$load$tag = $&gain"
+    echo "gbw_mhz_$load$tag = $&gbw_mhz"
+    echo "pm_deg_$load$tag = $&ph"
+    if gain < gain_min
+      let gain_min = gain
+    end
+    if gbw_mhz < gbw_min
+      let gbw_min = gbw_mhz
+    end
+    if gbw_mhz > gbw_max
+      let gbw_max = gbw_mhz
+    end
+    if ph < pm_min
+      let pm_min = ph
+    end
   end
-  if $tag = 200
-    set gbw_mid = $&gbw_mhz
-  end
-  echo "gbw_mhz_cm$tag = $&gbw_mhz"
+  destroy all
   let k = k + 1
 end
 
-* Measure gain at the ends of the output range
-echo open-loop runs at OUT = 0.45 V and VDD - 0.3 V
-alter vcm dc = 0.2
-alter voset dc = 0.45
-ac dec 20 1 100meg
-let aol = -v(outol)/v(innol)
-let gain_db = db(aol[0])
-echo "gain_db_out450 = $&gain_db"
-if gain_db < $gain_min
-  set gain_min = $&gain_db
-end
+* Open the sense cascode loop at INN
+echo loop gain of the sense cascode model
 op
-let vtop = v(vddol) - 0.3
-alter voset dc = $&vtop
-ac dec 20 1 100meg
-let aol = -v(outol)/v(innol)
-let gain_db = db(aol[0])
-echo "gain_db_out_top = $&gain_db"
-if gain_db < $gain_min
-  set gain_min = $&gain_db
+ac dec 20 1k 1g
+let t = -v(sdrna)/v(inna)
+let t_db = db(t)
+let t_ph = 180 + cph(t)*180/pi
+meas ac ugf when t_db=0
+meas ac pm find t_ph at=ugf
+let ugf_mhz = ugf/1e6
+echo "cascode_ugf_mhz = $&ugf_mhz"
+echo "cascode_pm_deg = $&pm"
+
+* Switch the cascodes on at 2 us and time INN onto INP within 10 mV
+* Shrink the loop breaks first, because their 1 GH and 1 F stall the transient.
+echo recovery of the sense cascode model
+alter lbrka = 1n
+alter cbrka = 1f
+alter lbrkl = 1n
+alter cbrkl = 1f
+alter lbrkh = 1n
+alter cbrkh = 1f
+tran 0.5n 3u 1.5u
+let err_r = v(sdrnr) - v(inpr)
+let err_f = v(sdrnf) - v(inpf)
+meas tran r_hi when err_r=0.01 cross=last from=2u
+meas tran r_lo when err_r=-0.01 cross=last from=2u
+meas tran f_hi when err_f=0.01 cross=last from=2u
+meas tran f_lo when err_f=-0.01 cross=last from=2u
+let r_last = r_hi
+if r_lo > r_hi
+  let r_last = r_lo
 end
-echo "gain_db = $gain_min"
-echo "gbw_mhz = $gbw_mid"
+let f_last = f_hi
+if f_lo > f_hi
+  let f_last = f_lo
+end
+let recovery_ns = (r_last - 2u)*1e9
+let recovery_filtered_ns = (f_last - 2u)*1e9
 
-* Measure each loop gain with a Tian probe
-echo loop gain of the followers and the pass-device loop
-alter vif1 acmag = 1
-alter vif5 acmag = 1
-alter vis acmag = 1
-ac dec 20 1 1g
-let vout1 = v(outf1)
-let vfb1 = v(fbf1)
-let vout5 = v(outf5)
-let vfb5 = v(fbf5)
-let vouts = v(outs)
-let vfbs = v(gates)
-set tianv = $curplot
-alter vif1 acmag = 0
-alter vif5 acmag = 0
-alter vis acmag = 0
-alter iif1 acmag = 1
-alter iif5 acmag = 1
-alter iis acmag = 1
-ac dec 20 1 1g
-let tv = -{$tianv}.vout1/{$tianv}.vfb1
-let ti = (1 + i(vif1))/(-i(vif1))
-let t1 = (tv*ti - 1)/(tv + ti + 2)
-let tv = -{$tianv}.vout5/{$tianv}.vfb5
-let ti = (1 + i(vif5))/(-i(vif5))
-let t5 = (tv*ti - 1)/(tv + ti + 2)
-let tv = -{$tianv}.vouts/{$tianv}.vfbs
-let ti = (1 + i(vis))/(-i(vis))
-let ts = (tv*ti - 1)/(tv + ti + 2)
-let t1db = db(t1)
-let t1ph = cph(t1)*180/pi
-let t5db = db(t5)
-let t5ph = cph(t5)*180/pi
-let tsdb = db(ts)
-let tsph = cph(ts)*180/pi
-meas ac ugf_0p1 when t1db=0
-meas ac ph_0p1 find t1ph at=ugf_0p1
-meas ac ugf_0p5 when t5db=0
-meas ac ph_0p5 find t5ph at=ugf_0p5
-meas ac ugf_pass when tsdb=0
-meas ac ph_pass find tsph at=ugf_pass
-let pm = 180 + ph_0p1
-echo "pm_deg_0p1 = $&pm"
-let pm = 180 + ph_0p5
-echo "pm_deg_0p5 = $&pm"
-let pm = 180 + ph_pass
-echo "pm_deg_pass = $&pm"
-let lg = t1db[0]
-echo "loop_db_0p1 = $&lg"
-let lg = tsdb[0]
-echo "loop_db_pass = $&lg"
-
-* Settle the pass-device loop after 0.35 V input steps
-echo transient of the pass-device loop
-* Shrink the open-loop break first, because its 1 GH and 1 F stall the transient.
-alter lbrk = 1n
-alter cbrk = 1f
-tran 5n 20u
-* Take the supply current of one op-amp from the two followers on vddf.
-meas tran idd_a avg i(vddf) from=1u to=2u
-let idd_ua = -idd_a*1e6/2
+* Print the worst figures
+echo "gain_db = $&gain_min"
+echo "gbw_mhz = $&gbw_min"
+echo "gbw_max_mhz = $&gbw_max"
+echo "pm_deg = $&pm_min"
+echo "cm_pair_margin_mv = $&pair_margin"
+echo "cm_tail_margin_mv = $&tail_margin"
+echo "vos_sys_uv = $&vos_max"
 echo "idd_ua = $&idd_ua"
-meas tran out_lo find v(outs) at=1.9u
-meas tran out_hi find v(outs) at=10u
-meas tran out_end find v(outs) at=19.9u
-meas tran out_max max v(outs) from=2u to=10u
-meas tran out_min min v(outs) from=10.05u to=19.9u
-let step_v = out_hi - out_lo
-let band = 0.01*step_v
-let up_level = out_hi - band
-let down_level = out_end + band
-meas tran t_up when v(outs)=up_level cross=last from=2u to=10u
-meas tran t_down when v(outs)=down_level cross=last from=10.05u to=19.9u
-let settle_up_us = (t_up - 2u)*1e6
-let settle_down_us = (t_down - 10.05u)*1e6
-let overshoot_up_mv = (out_max - out_hi)*1000
-let overshoot_down_mv = (out_end - out_min)*1000
-echo "step_v = $&step_v"
-echo "settle_up_us = $&settle_up_us"
-echo "settle_down_us = $&settle_down_us"
-echo "overshoot_up_mv = $&overshoot_up_mv"
-echo "overshoot_down_mv = $&overshoot_down_mv"
+echo "recovery_ns = $&recovery_ns"
+echo "recovery_filtered_ns = $&recovery_filtered_ns"
 .endc
 .end

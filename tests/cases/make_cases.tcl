@@ -82,7 +82,7 @@ write_file [file join $folder short_wave.txt] {"0.0 0.0" "1e-12 0.1"}
 set tbit 0.8e-9
 set settling 20
 set bits [prbs::stream $settling]
-proc stream_wave {bits tbit flip {delay 0.0}} {
+proc stream_wave {bits tbit flip {delay 0.0} {early 0.0}} {
     set steps {}
     set level 0
     for {set index 0} {$index < [llength $bits]} {incr index} {
@@ -91,7 +91,8 @@ proc stream_wave {bits tbit flip {delay 0.0}} {
             set bit [expr {!$bit}]
         }
         set target [expr {$bit ? 0.2 : 0.8}]
-        lappend steps [list [expr {$index * $tbit + 1e-9 + $delay}] $target 60e-12]
+        set shift [expr {$bit ? -$early / 2 : $early / 2}]
+        lappend steps [list [expr {$index * $tbit + 1e-9 + $delay + $shift}] $target 60e-12]
     }
     set lines {}
     set stop [expr {int(([llength $bits] * $tbit + 2e-9 + $delay) / 20e-12)}]
@@ -107,6 +108,10 @@ write_file [file join $folder prbs_one_error.txt] [stream_wave $bits $tbit 60]
 
 # Same stream arriving 1.5 bits late, as through a line longer than a bit
 write_file [file join $folder prbs_late.txt] [stream_wave $bits $tbit -1 [expr {1.5 * $tbit}]]
+
+# Same stream with ones 20 ps wider than zeros, and the reverse
+write_file [file join $folder prbs_wide_ones.txt] [stream_wave $bits $tbit -1 0.0 10e-12]
+write_file [file join $folder prbs_wide_zeros.txt] [stream_wave $bits $tbit -1 0.0 -10e-12]
 
 # Port impedances: freq re im
 proc impedance {points} {

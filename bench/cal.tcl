@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# Calibration legs for the cal and drift benches
+
+source [file join [file dirname [info script]] figures.tcl]
+
+proc fail {message} {
+    puts stderr "cal: $message"
+    exit 1
+}
+
+# Read the run's corner from signoff
+set mode [lindex $argv 0]
+if {$mode ni {cal drift}} {
+    fail "usage: cal.tcl cal|drift"
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set folder $::env(SIGNOFF_DIR)
+set corner_temp $::env(SIGNOFF_TEMP)
+
+# List the legs: name, calibration temperature, DIN during calibration, measurement temperatures
+if {$mode eq "cal"} {
+    set legs [list \
+        [list cal $corner_temp 0 [list $corner_temp]] \
+        [list din_one $corner_temp 1 {}]]
+} else {
+    set legs {
+        {from_room 27 0 {-40 85}}
+        {from_cold -40 0 {85}}
+        {from_hot 85 0 {-40}}
+    }
+}
+
+# Fill the run folder
+proc copy_into {source target} {
+    if {[file normalize $source] ne [file normalize $target]} {
+        file copy -force $source $target
+    }
+}
+copy_into $::env(SIGNOFF_HEADER) [file join $folder header.spice]
+copy_into $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+copy_into [file join $root bench load.spice] [file join $folder load.spice]
+copy_into [file join $root bench cal.sp] [file join $folder cal.sp]
+copy_into [file join $root bench cal_op.sp] [file join $folder cal_op.sp]
+
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set num_threads=1\nset ngbehavior=hsa"
+close $handle
+
+# Take the top level without its includes, since the cells come from signoff
+set handle [open [file join $root spice rasdrv.spice] r]
+set top {}
+foreach line [split [read $handle] "\n"] {
+    if {![string match -nocase ".include*" $line]} {
+        lappend top $line
+    }
+}
+close $handle
+set handle [open [file join $folder top.spice] w]
+puts $handle [join $top "\n"]
+close $handle
+
+# Run one deck in the run folder and return its figures
+proc run_deck {folder deck log} {
+    global root
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $root
+    if {$status} {
+        fail "$deck stopped: [string range $message 0 300]"
+    }
+    set handle [open [file join $folder $log] r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^.*(failed!|Error|cal: an operating point failed).*$} $text line]} {
+        fail "$deck: $line"
+    }
+    if {[catch {figures::parse $text} pairs]} {
+        fail "$deck: $pairs"
+    }
+    return $pairs
+}
+
+# Write the settings that the next deck reads
+proc write_settings {folder lines} {
+    set handle [open [file join $folder settings.spice] w]
+    puts $handle "* written by bench/cal.tcl"
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+# Run each leg: the calibration transient, then the operating points at its code
+# d_cosim runs one analysis per process, so the operating points have their own deck.
+set results {}
+foreach leg $legs {
+    lassign $leg name temp_cal din_one temps
+    puts "cal: leg $name, calibrate at $temp_cal C, DIN [expr {$din_one ? "high" : "low"}], measure at [join $temps ", "]"
+    write_settings $folder [list \
+        ".model sar d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build cal_sar.vvp]\"\]" \
+        ".param din_cal=\{[expr {$din_one ? "vdd" : "0"}]\}" \
+        ".csparam temp_cal=$temp_cal"]
+    set pairs [run_deck $folder cal.sp $name.log]
+    if {[llength $temps] > 0} {
+        set code [figures::one $pairs code]
+        set lines [list ".csparam code_found=$code" ".csparam temp_cal=$temp_cal" ".csparam measure=[llength $temps]"]
+        set index 0
+        foreach temp $temps {
+            lappend lines ".csparam temp_measure_$index=$temp"
+            incr index
+        }
+        write_settings $folder $lines
+        set static [run_deck $folder cal_op.sp ${name}_op.log]
+
+        # Check that both decks drew the same mismatch
+        set first [figures::one $pairs tr_mv]
+        set second [figures::one $static tr_mv]
+        if {abs($first - $second) > 0.5} {
+            fail "leg $name: TR reads $first mV in the transient and $second mV in the operating point"
+        }
+        set merged {}
+        foreach {key value} $pairs {
+            if {$key ne "tr_mv"} {
+                lappend merged $key $value
+            }
+        }
+        dict set results $name [concat $merged $static]
+    } else {
+        dict set results $name $pairs
+    }
+}
+
+# Print the figures of the cal bench
+proc report {name value} {
+    puts "$name = $value"
+}
+if {[catch {
+    if {$mode eq "cal"} {
+        set pairs [dict get $results cal]
+        foreach name {lock_cycles code sense_error_mv tr_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
+            report $name [figures::one $pairs $name]
+        }
+        set code_din_one [figures::one [dict get $results din_one] code]
+        report code_din_one $code_din_one
+        report code_shift_lsb [expr {$code_din_one - [figures::one $pairs code]}]
+    } else {
+
+        # Print each leg's figures, then the span over all legs
+        set currents {}
+        set swings {}
+        foreach leg $legs {
+            set name [lindex $leg 0]
+            set pairs [dict get $results $name]
+            report ${name}_code [figures::one $pairs code]
+            set temps [figures::values $pairs temperature]
+            set leg_currents [figures::values $pairs im_ma]
+            set leg_swings [figures::values $pairs vrep_mv]
+            if {[llength $leg_currents] != [llength [lindex $leg 3]] || [llength $leg_swings] != [llength $leg_currents]} {
+                error "leg $name printed [llength $leg_currents] currents for [llength [lindex $leg 3]] temperatures"
+            }
+            foreach temp $temps current $leg_currents swing $leg_swings {
+                set label [expr {$temp < 0 ? "cold" : "hot"}]
+                report ${name}_${label}_im_ma $current
+                report ${name}_${label}_vrep_mv $swing
+            }
+            lappend currents {*}$leg_currents
+            lappend swings {*}$leg_swings
+        }
+        lassign [figures::span $currents] low high
+        report im_low_ma $low
+        report im_high_ma $high
+        lassign [figures::span $swings] low high
+        report vrep_low_mv $low
+        report vrep_high_mv $high
+    }
+} message]} {
+    fail $message
+}

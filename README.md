@@ -4,13 +4,16 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
 
 ```
  DIN ──► predriver ──GP/GN──► outpair (switches, 8-unit tail on TB, dummy to VTT) ──► OUT ── bond wire ── line ── 50 ohm to VTT
-                         │                 ▲ TB             │ TAILF
-                         └──GP/GN──► replica (1/8 pair, Rrep, feed-forward caps, followers, sinks, knob, sense unit) ──► OUT
+  CALEN ──┘ (holds one)  │                 ▲ TB             │ TAILF
+                         └──GP/GN──► replica (1/8 pair, tail on its own diode fed by TR, Rrep, followers, sinks, knob,
+                                             sense unit on TB) ──► OUT
                                        ▲ KNOB   │ OUTF, SRF (divided)     │ SENSE
                                 servo op-amp ◄──┘                         ▼
- VREF ──► dac (reference, master DAC ─► TB, NB, sense mirror) ──► RREF ── 600 ohm ── VSS
+ VREF ──► dac (reference, master DAC ─► TB, fixed units ─► TR, NB, sense mirror) ──► RREF ── 600 ohm ── VSS
             ▲ CODE[5:0], CALEN           strongarm (RREF vs VREF) ──► CMP ──► cal_sar (SystemVerilog) ──┘
 ```
+
+While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.6 V) is a ratio of like resistors at every corner.
 
 ## Files
 
@@ -18,7 +21,7 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
 |---|---|
 | spice/ | one hand-written subcircuit a block: predriver, outpair, replica, opamp, dac, strongarm, and the top level rasdrv |
 | rtl/cal_sar.sv | calibration logic; rtl/cal_sar_cosim.sv wraps it for ngspice's d_cosim |
-| bench/ | ngspice testbenches (link, cal, s22, stability, startup, and block benches under bench/block), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl and s22.tcl |
+| bench/ | ngspice testbenches (link, s22, stability, startup, and block benches under bench/block), the cal and drift command bench (cal.tcl with the decks cal.sp and cal_op.sp), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
 | tests/ | tests of the measurement scripts; tests/cases/make_cases.tcl writes their input waveforms into build/ when the tests run |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy of the project |
 | signoff/ | the signoff configuration, the locked limits, and the list of open items (signoff/pending) |
@@ -36,7 +39,7 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
 | CLK | in | 50 MHz calibration clock |
 | CMP | out | comparator decision to the calibration logic |
 | CODE5 to CODE0 | in | DAC code from the calibration logic |
-| CALEN | in | calibration enable from the calibration logic |
+| CALEN | in | calibration enable from the calibration logic; while it is high DIN is ignored and the output holds the one state |
 | VDD, VSS | supply | 1.62 to 1.98 V core supply and ground |
 
 ## Getting started
@@ -45,6 +48,10 @@ You need the tools of this project's machine image: ngspice 45, Icarus Verilog, 
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds each unmet row with its best figure and each part not built yet.
 
+## Operating notes
+
+Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 13 us (start-up bench at ss_cold), and a calibration that starts before it has settled lands up to about 3 LSB off. Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and comes from the `signoff run signoff/rasdrv.toml` that `make test` ran on this tree on 2026-12-22. Each row names its testbench. A row that misses the specification's limit is listed in signoff/pending with its cause.
@@ -52,28 +59,48 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors (link) | 0 | 0 | 0 | 0 | 0 | met |
-| rise 20-80% at the load (link) | 180 ps | 107.0 | 107.6 | 111.4 | 107.7 | met |
-| fall 20-80% at the load (link) | 180 ps | 107.2 | 105.9 | 108.6 | 109.3 | met |
-| lock (link) | 64 cycles | 33 | 33 | 33 | 33 | met |
-| supply current, PRBS7 (link) | 48 mA at tt | 41.3 | | | | met |
-| worst \|S22\|, both states (s22) | -12 dB | -6.0 | -6.5 | -7.4 | -6.4 | missed |
-| modulation current after calibration (cal) | 11.4 to 12.6 mA | 10.84 | 11.81 | 10.95 | 10.37 | missed |
-| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 10.77 to 11.01 | 11.85 to 12.10 | | | missed at tt |
-| servo phase margin (stability) | 55 deg | 86.1 | no crossing | no crossing | 86.0 | missed |
-| other loops' phase margin (stability) | 55 deg | 90.3 | 90.7 | 88.3 | 88.4 | met |
-| settling after a supply ramp (startup) | 20 us | 3.4 | 6.6 | 7.4 | 2.6 | met |
-| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 110.3 | | | | missed |
+| rise 20-80% at the load (link) | 180 ps | 102.6 | 103.2 | 105.6 | 100.8 | met |
+| fall 20-80% at the load (link) | 180 ps | 107.7 | 102.0 | 105.1 | 112.6 | met |
+| lock (link) | 64 cycles | 57 | 57 | 57 | 57 | met |
+| supply current, PRBS7 (link) | 48 mA at tt | 45.3 | | | | met |
+| worst \|S22\|, both states (s22) | -12 dB | -5.8 | -6.6 | -5.2 | -5.6 | missed |
+| modulation current after calibration (cal) | 11.4 to 12.6 mA | 11.82 | 11.60 | 11.64 | 11.79 | met |
+| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.84 to 11.99 | 11.59 to 11.75 | | | met |
+| servo phase margin (stability) | 55 deg | 59.5 | 63.7 | 64.8 | 58.6 | met |
+| other loops' phase margin (stability) | 55 deg | 60.8 | 62.1 | 64.9 | 57.9 | met |
+| settling after a supply ramp (startup) | 20 us | 7.9 | 12.8 | 9.0 | 5.1 | met |
+| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 107.1 | | | | missed |
+
+The project's own rows, from the plan's repairs, in the same run:
+
+| Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| lowest current after a temperature move (drift) | 11.4 mA | 11.59 | 11.398 | 11.46 | 11.53 | missed at ss_cold |
+| highest current after a temperature move (drift) | 12.6 mA | 12.08 | 11.83 | 11.90 | 12.16 | met |
+| code found (cal) | 1 to 62 | 35 | 41 | 49 | 28 | met |
+| code with DIN high less code with DIN low (cal) | 1 LSB | 0 | 0 | 0 | 0 | met |
+| SDRN against TAILF at the first decision (cal) | 10 mV | -0.1 | -0.1 | 0.0 | 0.0 | met |
+| tail against eight sense units, ratio_error_pct (cal) | 1% at tt | 0.00 | | | | met |
+| replica swing (cal) | 588 to 612 mV | 607.5 | 593.7 | 604.1 | 601.8 | met |
+| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -5.0 | -5.7 | -5.2 | -4.9 | missed |
 
 The same runs print these figures for information.
 
 | Figure (testbench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| code found by the logic (link, cal) | 31 | 49 | 49 | 16 |
-| load step under data (link) | 10.08 mA | 11.32 mA | 11.00 mA | 8.79 mA |
-| tail against eight times the RREF current, ratio_error_pct (cal) | -6.0% | +0.2% | -6.9% | -8.5% |
-| replica swing, vrep_mv (cal) | 582 | 662 | 588 | 559 |
-| code found by the operating-point search, one state (s22) | 48 | 63 | 63 | 33 |
-| follower current, zero and one state (s22) | 1.08, 0.98 mA | 1.02, 0.24 mA | 0.95, 0.52 mA | 1.19, 1.06 mA |
-| servo unity-gain frequency (stability) | 182 kHz | 73 kHz (zero state) | 108 kHz (zero state) | 210 kHz |
+| load step under data, load_step_ma (link) | 11.25 mA | 11.17 mA | 11.34 mA | 10.99 mA |
+| duty-cycle distortion at the load, dcd_ps (link) | 16.0 ps | 32.3 ps | 31.8 ps | 23.9 ps |
+| follower current, zero and one state (cal) | 0.89, 1.27 mA | 0.81, 1.25 mA | 0.85, 1.05 mA | 0.93, 1.44 mA |
+| S22 zero and one state (s22) | -12.0, -5.8 dB | -11.7, -6.6 dB | -9.2, -5.2 dB | -13.6, -5.6 dB |
+| servo unity-gain frequency (stability) | 129 kHz | 57 kHz | 80 kHz | 157 kHz |
 
-The whole signoff run took 6.6 minutes on 8 cores, and the longest single run (link) took 4.3 minutes. The model, the logic's own bench and flow, and the drawn core are not built yet, so their rows are listed as open. The servo, S22 and calibration misses come from the first circuit's known faults, which the design notes describe with their causes and fixes.
+The five mismatch seeds of the cal bench print, in order of seed (code, ratio_error_pct, im_ma, vrep_mv):
+
+| Corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|
+| tt | 35, -0.28%, 11.84 mA, 611.8 mV | 32, 0.06%, 11.99 mA, 618.2 mV | 38, 0.61%, 11.87 mA, 605.1 mV | 35, 0.27%, 11.86 mA, 607.4 mV | 39, 1.25%, 11.91 mA, 609.4 mV |
+| ss_cold | 41, -0.07%, 11.62 mA, 598.8 mV | 35, 0.31%, 11.75 mA, 606.6 mV | 43, 1.00%, 11.62 mA, 591.8 mV | 39, 0.56%, 11.59 mA, 594.4 mV | 45, 1.75%, 11.65 mA, 595.2 mV |
+
+The load step under data (link) is lower than im_ma because the link bench releases reset 100 ns into its run, before the servo has settled, and because a step read under data carries the line's slow tail.
+
+The whole signoff run took 15.8 minutes on 8 cores. The longest single runs were the link bench (8.1 minutes at one corner) and the drift command bench (4.5 minutes at one corner). The model, the logic's own bench and flow, and the drawn core are not built yet, so their rows are listed as open. The design notes give the causes of the S22 and drift misses with three attempts each.

@@ -52,3 +52,105 @@ The s22 bench reads -16 to -18 dB in the zero state and about -6 dB in the one s
 ## Calibration ends low at tt and ff_hot
 
 The cal bench gives 10.84 mA at tt and 10.37 mA at ff_hot against 11.4 to 12.6 mA, with the tail 6 to 8.5% below eight times the RREF current (ratio_error_pct). The sense cascode op-amp starts at its rail, because the sense path is off until CALEN rises, and its first-stage node recovers through the Miller capacitor at about 0.7 V/us, so it needs about 2 us where the wait and the six trials last 0.65 us. A hand run with reset held for 5 us at tt gave +0.34% of ratio error and 11.49 mA. The remaining 4% comes from calibrating in the zero state, since this predriver does not yet hold the one state while CALEN is high. Both are repairs of the plan as it now stands, and the im rows stay pending.
+
+## Replica tail moved to its own reference current
+
+The replica pair's tail unit now takes its gate from its own diode, fed by TR, a fixed set of the DAC's PMOS units (R11, R20). At ss_cold the servo no longer rails in the one state: the stability bench gives 88 degrees of servo margin there (`signoff sim signoff/rasdrv.toml stability --corner ss_cold`, schematic), where the first circuit had no crossing. The first TR diode was one sixteenth of a unit, like the master, and the cal bench's five tt seeds spread the replica swing by 8.9 mV (1.3%) in sigma, over the 2% at 3 sigma that Vrep may take. The diode is now a quarter unit, fed by 432 PMOS units (108 lines of four fingers), and the same seeds spread it by 3.6 mV (0.6%). The count was trimmed from 448 to 432 units for 597 mV at tt (`signoff sim signoff/rasdrv.toml cal --corner tt`).
+
+## Operating points after a co-simulated transient
+
+The first cal command bench ran the calibration transient and then its operating points in one ngspice process. d_cosim restarts its Icarus process for every analysis and cannot run the same simulation twice ("This VVP simulation has already run"), and one mismatch sample hung in an operating point for seven minutes. The operating points now run in a second deck without the logic (bench/cal_op.sp), which instantiates the driver and its load exactly as the transient does. Both decks read TR, and bench/cal.tcl fails a leg whose two readings differ by more than 0.5 mV, which would mean that the second deck drew other mismatch values. On the five tt seeds the two readings agree within the printed digits.
+
+## Resistor drift in the models that signoff loads
+
+The reference resistor and Rrep were first sized from single-resistor runs with the kit's ngspice library (`sky130.lib.spice`), in which a res_high_po_1p41 segment of l = 2.3 um drifts under 2% from -40 to 85 C at every resistor corner. signoff loads the kit's combined model set, in which the fixed-width devices carry no voltage coefficient on their ends and drift 3.4% (l = 1 um) to 5.9% (l = 12 um) over the same span, 4.5% for l = 2.3 um, at every resistor corner (`build/work/res`, runs of each device at 8 mV and 0.15 V). No fixed-width segment reaches the plan's 2%. The segment was kept, because Rrep uses it too and the replica swing is their ratio. The reference current, and with it the calibrated tail, moves about 4.5% between -40 and 85 C, and the load sees half of that. The drift bench measures the result.
+
+## Predriver symmetry and supply current
+
+The predriver's reference gate now sees the same network as the DIN gate, driven from a decoupled VDD/2, the hold device has a matched dummy on the reference side, and the bias mirrors are long-channel. A first cut of this change with 64 ohm second-stage loads drew 32.7 mA at tt, and the link bench then read 48.02 mA against the specification's 48 mA. The loads are now 80 ohm (three legs of res_high_po_5p73), which brings the block to 28.0 mA and the link to 43.3 mA at tt, at the cost of edge speed. The block bench gives these figures (hand runs in `build/work/pre2` with signoff's corner headers):
+
+| Corner | worst edge | DCD | idd | GP, GN low |
+|---|---|---|---|---|
+| tt | 101 ps | 22 ps | 28.0 mA | 0.26, 0.28 V |
+| ss_cold | 138 ps | 44 ps | 23.3 mA | 0.20, 0.21 V |
+| ss_hot | 129 ps | 36 ps | 21.9 mA | 0.23, 0.29 V |
+| ff_hot | 102 ps | 29 ps | 32.2 mA | 0.41, 0.41 V |
+
+The slow edge is GN rising, and the plan's 60 ps at ss_hot and its 20 mA are not met together: a 60 ps RC edge into the 0.6 pF of switch and replica gates needs about 62 ohm, which alone draws about 24 mA at the 0.3 V clip. The single-ended first stage still moves its common source with DIN, which is the remaining cause of the duty-cycle distortion. At the load the link bench reads 10.6 ps of DCD at tt, and the rise and fall rows keep their margin (102 and 108 ps at tt).
+
+## Sense cascode settling and the calibration wait
+
+The reference op-amp must stay under 1 mV of offset at 3 sigma, because the replica swing is not calibrated. The shared op-amp therefore has an input pair of 1600 um2 a side (0.22 to 0.24 mV sigma over 30 seeds at tt and 20 at ss_cold, op-amp block bench), a clamp that keeps its second stage biased while the output is at a rail, and a slew booster. The pair's capacitance slows the sense cascode amplifier, which sits at its rail while CALEN is low: it needs 290 to 610 ns after CALEN rises to bring SDRN within 10 mV of TAILF, against the 160 ns of the first circuit's wait. Its Miller capacitor is a subcircuit parameter, 56 um square on that instance, the least that keeps 55 degrees in its loop. The logic now waits 32 cycles (640 ns) before the first trial, and lock comes after 57 of the 64 cycles. The cal bench reads -0.1 mV of SDRN against TAILF at the first decision and 0.08% of ratio error at tt (`signoff sim signoff/rasdrv.toml cal --corner tt`, schematic), where the first circuit read 540 mV and -6%.
+
+## Code found depended on DIN before reset
+
+With reset released 100 ns into the run, the cal bench found code 30 with DIN low and 27 with DIN high at tt, against the 1 LSB that the predriver's hold should give. The operating points of both cases are identical (GP, GN and the tail node to 0.1 mV), so the hold works. The difference came from the servo, which needs several microseconds: at the first decision TAILF read 0.177 V in one case and 0.234 V in the other, because the servo had settled for the state that DIN set before reset, and a tail unit carries about 1% more per 10 mV of drain voltage near its knee. In a part the reset follows power-up, and CALEN holds the one state for the whole reset, so the servo settles there. The cal bench now holds reset for 10 us (the start-up bench settles in at most 7.4 us), and both cases find the same code at tt and ss_cold. The datasheet requires RSTN low for at least 10 us after the supply is up.
+
+## Follower imbalance between data states
+
+At the data-averaged KNOB the main follower carries 0.91 mA in the zero state and 1.26 mA in the one state at tt (cal bench), within the plan's 0.4 mA but not zero, although the replica swing (594 mV) equals 50 ohm times the tail current (11.84 mA). Both followers are L = 0.15 um and step their drain voltage by 0.57 V between states. The replica follower runs at a fixed current, so its Vgs falls by 27 mV in the one state, while the servo balances only the mean. The load step is therefore 11.52 mA, 0.3 mA below the tail. Raising TR to 452 units (621 mV of replica swing) balances the followers to 0.98 and 1.16 mA and gives 11.85 mA, but takes Vrep outside 0.6 V within 2%, so the plan's figure was kept (432 units).
+
+## S22 in the one state: three attempts
+
+The s22 bench now holds KNOB at the data-averaged balance and runs AC in each state, at its code and 6 LSB either side. With the replica tail on TR it reads -12.7 to -13.6 dB in the zero state at tt, ss_cold and ff_hot, -9.8 dB at ss_hot, and -5.7 to -7.5 dB in the one state (`signoff sim signoff/rasdrv.toml s22 --corner X`, schematic), against -12 dB. Scratch runs of the s22 deck at tt (code search and the calibrated code only, `build/work/s22diag`) found the cause and tried three changes.
+
+| Attempt | Change | One state at 1 GHz | What it showed |
+|---|---|---|---|
+| 1 | replica tail moved from TB to TR (built) | -6.8 dB (from -6.7) | the replica node no longer follows OUT through TB, but the port is 20 to 26 ohm from 10 to 400 MHz |
+| 2 | tail units 480 or 960 um wide (master and diode scaled), 10 to 20 pF MIM on TB | -6.4 and -4.5 dB; -5.8 dB with an ideal 1 nF on TB | with TB held ideally the port is 29 ohm (240 um units) or 36 ohm (960 um units) flat to 100 MHz, then capacitive |
+| 3 | 200 to 400 ohm in series with the follower gate, for more inductive rise | -6.9 to -8.7 dB, zero state -9.4 to -11.4 dB | the reactance of the one state is cancelled up to 660 MHz, but its resistance stays at 24.5 ohm |
+
+In the one state the port is the follower's 1/gm in parallel with the tail seen through the on switch. The tail sits at 0.175 to 0.19 V of drain voltage, just above its saturation voltage, where the kit's nfet_01v8 gives 60 to 150 ohm for 12 mA at any practical size (DC sweeps of eight units at 0.165 to 0.205 V, tt and ss, `build/work/s22diag/tail3.tcl`), and its gate-drain capacitance near the knee (0.6 to 1.5 pF for the eight units) couples OUT into TB, whose own impedance is that of the master diode. Together they put about 45 ohm in parallel with 50 to 55 ohm of follower. A higher tail drain voltage would need VTT above 0.82 V, which the zero state's follower headroom at ss_cold does not allow (R1), and a cascode has no room in 0.2 V. The row stays in signoff/pending with its best figure.
+
+## Replica swing spread by the knob
+
+With 432 TR units the replica swing read 594 mV at tt and 566 mV at ff_hot in the first whole run of these repairs. The knob, 0.15 um long, sank 1.87 mA in the zero state and 1.66 mA in the one state at ff_hot (s22 bench), because its drain (RN) steps by the replica swing. The difference flows through Rrep in the one state only and takes about 67 mV off the swing, and the load step follows half of it. The knob is now 0.6 um long at the same W/L. The swing then reads 619 to 621 mV at ss_hot and ff_hot with 432 units, and the count was trimmed to 420 units, which gives 594 to 608 mV at the four corners (cal bench, schematic).
+
+## Load current centred
+
+With a one-to-one sense mirror the calibrated load step read 11.48 to 11.67 mA at the four corners, 3 to 4% below 12 mA, although the tail was within 0.4% of eight times the RREF current. The far-end termination sees the output step across 51.3 ohm (the 1.3 ohm of bond wire and line sections in series with its 50 ohm), which costs 2.5%, and the followers' imbalance between the data states costs about 1% more. The RREF leg of the sense mirror is now 0.971 of the sense leg, so the calibration sets the tail about 3% above 12 mA, and the load step reads 11.60 to 11.82 mA (cal bench). The cal bench's ratio_error_pct compares the tail with eight times the sense current that this ratio implies.
+
+## Drift after calibration: three attempts
+
+The drift bench calibrates at one temperature and measures at another with the same code.
+
+| Attempt | Change | Lowest im_ma over the legs |
+|---|---|---|
+| 1 | reference and Rrep from res_high_po_1p41 l = 2.3 um, chosen for under 2% drift in the kit's ngspice library | 11.16 mA at ff_hot, 11.29 mA at ss_cold |
+| 2 | knob 0.6 um long (the replica swing no longer falls at ff_hot) | 11.45 mA at ff_hot, 11.29 mA at ss_cold |
+| 3 | RREF leg of the sense mirror at 0.971 (load current centred) | 11.398 mA at ss_cold (calibrated at -40 C, measured at 85 C) |
+
+In the models that signoff loads every fixed-width segment drifts 3.4 to 5.9% from -40 to 85 C with the same sign, so no mix of lengths cancels it, and only res_high_po may be used. The reference current falls by about 4.5% between the two ends, and the load by about half of that. The drift_low row stays in signoff/pending with 11.398 mA.
+
+## Start-up in the reset state
+
+The start-up bench held CALEN low, while the logic holds it high in reset. With CALEN high (one state held) the servo settles 12.8 us after the supply ramp at ss_cold (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`), against 14.1 us before, because the follower's bias no longer changes state. The new op-amp's servo crosses unity at 52 kHz at ss_cold, where the first circuit's crossed at 73 kHz, so start-up is slower than the first circuit's 6.6 us but inside the specification's 20 us.
+
+## Headroom at every corner
+
+The s22 bench of the whole signoff run on 2026-12-22 (`make test`, schematic) gives these operating points at the code of its own search, with KNOB held at the data-averaged balance. Vgs is the main follower's, the switch drop is OUT less the tail node in the one state.
+
+| Corner | code | follower gate, zero and one | Vgs, zero and one | OUT, zero and one | tail node, one | switch drop | follower current, zero and one | 1/gm, zero and one | knob current, zero and one |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 38 | 1.470, 0.863 V | 0.664, 0.668 V | 0.806, 0.195 V | 0.161 V | 34 mV | 0.84, 1.33 mA | 71, 47 ohm | 0.92, 0.90 mA |
+| ss_cold | 45 | 1.554, 0.960 V | 0.749, 0.758 V | 0.805, 0.202 V | 0.166 V | 36 mV | 0.74, 1.34 mA | 69, 42 ohm | 0.17, 0.16 mA |
+| ss_hot | 63 | 1.472, 0.868 V | 0.664, 0.673 V | 0.807, 0.195 V | 0.145 V | 50 mV | 0.74, 1.18 mA | 85, 57 ohm | 0.36, 0.35 mA |
+| ff_hot | 26 | 1.391, 0.789 V | 0.585, 0.585 V | 0.806, 0.204 V | 0.169 V | 35 mV | 0.96, 1.40 mA | 68, 47 ohm | 1.85, 1.81 mA |
+
+At ss_cold the follower gate sits 66 mV below the 1.62 V supply in the zero state, and Vgs is 0.75 V against the 0.78 V budget, so the window holds. The tail and switch take 0.20 V in the one state at every corner, as budgeted. The follower's 1/gm leaves the plan's 40 to 50 ohm in the zero state (68 to 85 ohm), because the followers' imbalance between states moves about 0.5 mA from the zero state to the one state.
+
+## Code from the search against the logic's code
+
+At every corner the operating-point search of the s22 bench ends 3 to 14 codes above the code that the logic finds in the cal bench's transient (38 against 35 at tt, 63 against 49 at ss_hot, where the search reaches the top of the range). The s22 and stability rows are therefore judged at a somewhat higher current than calibration sets, and the code_range row, which reads the logic's code, is met. The cause was not found in this work. A review run saw the logic reject code 32 at tt although RREF sat 2.6 mV below VREF at its operating point, which points at the comparator or at RREF's settling during the trials.
+
+## Crossings
+
+Each block's bench ran once outside CI at the crossings that the specification's ranges allow: ss at -40 C and 1.62 V with R and C high (ss_cold), ff at 85 C and 1.62 V with R and C low, ss with R and C low at 85 C and 1.62 V, and ff with R and C high at -40 C and 1.98 V. The predriver, DAC and op-amp ran their block benches (hand decks with signoff's corner headers, `build/work/pre2`, `build/work/dac`, `build/work/opamp`). The output pair and the replica have no block bench, so the cal and s22 benches ran at the same crossings (`signoff sim build/work/top/cross.toml BENCH --corner X`, a scratch configuration that adds the three corners to signoff/rasdrv.toml).
+
+| Crossing | predriver worst edge, DCD, lows | DAC code for 12 mA | op-amp phase margin, recovery | cal: code, im_ma, vrep_mv | s22 |
+|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V, R/C low | 115 ps, 29 ps, 0.33 V | 35.7 | 77 deg, 553 ns | 35, 11.84 mA, 599 mV | -4.9 dB |
+| ss, 85 C, 1.62 V, R/C low | 134 ps, 38 ps, 0.33 V | 33.9 | 76 deg, 555 ns | 35, 11.89 mA, 599 mV | -4.8 dB |
+| ff, -40 C, 1.98 V, R/C high | 97 ps, 7 ps, 0.20 V | 43.0 | 86 deg, 610 ns | 43, 11.79 mA, 610 mV | -6.7 dB |
+
+Every block works at the crossings. The recovery of the sense cascode amplifier (610 ns at the ff cold crossing) stays inside the 640 ns wait. The only miss is S22, as at the locked corners, and the worst S22 of this work (-4.8 dB, ss transistors with low resistors) is the figure the s22 row carries in signoff/pending. No new row was needed.
