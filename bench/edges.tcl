@@ -115,6 +115,24 @@ proc edges::worst {times kind} {
     return [tcl::mathfunc::max {*}$times]
 }
 
+# Return the first crossing of level between two times
+proc edges::crossing_between {samples level from to} {
+    for {set index 1} {$index < [llength $samples]} {incr index} {
+        if {[lindex $samples $index 0] < $from} {
+            continue
+        }
+        if {[lindex $samples $index-1 0] > $to} {
+            break
+        }
+        set value0 [lindex $samples $index-1 1]
+        set value1 [lindex $samples $index 1]
+        if {($value0 - $level) * ($value1 - $level) < 0} {
+            return [edges::crossing $samples $index $level]
+        }
+    }
+    error "no crossing between [format %g $from] and [format %g $to] s"
+}
+
 # Return the channel delay, taken from the first edge of the stream
 proc edges::delay {samples bits tbit tstart middle} {
     # DIN idles low before tstart, so the first one is the first edge
@@ -123,17 +141,10 @@ proc edges::delay {samples bits tbit tstart middle} {
         error "the pattern has no edge"
     }
     set sent [expr {$tstart + $first * $tbit}]
-    for {set index 1} {$index < [llength $samples]} {incr index} {
-        if {[lindex $samples $index 0] < $sent} {
-            continue
-        }
-        set value0 [lindex $samples $index-1 1]
-        set value1 [lindex $samples $index 1]
-        if {($value0 - $middle) * ($value1 - $middle) < 0} {
-            return [expr {[edges::crossing $samples $index $middle] - $sent}]
-        }
+    if {[catch {edges::crossing_between $samples $middle $sent Inf} arrival]} {
+        error "no edge arrived after [format %g $sent] s"
     }
-    error "no edge arrived after [format %g $sent] s"
+    return [expr {$arrival - $sent}]
 }
 
 # Count wrong bits, sampling each bit at its centre after the first edge sets the delay
@@ -160,24 +171,6 @@ proc edges::bit_errors {samples bits tbit tstart settling base top inverted} {
         }
     }
     return $errors
-}
-
-# Return the first crossing of level between two times
-proc edges::crossing_between {samples level from to} {
-    for {set index 1} {$index < [llength $samples]} {incr index} {
-        if {[lindex $samples $index 0] < $from} {
-            continue
-        }
-        if {[lindex $samples $index-1 0] > $to} {
-            break
-        }
-        set value0 [lindex $samples $index-1 1]
-        set value1 [lindex $samples $index 1]
-        if {($value0 - $level) * ($value1 - $level) < 0} {
-            return [edges::crossing $samples $index $level]
-        }
-    }
-    error "no crossing between [format %g $from] and [format %g $to] s"
 }
 
 # Return the mean widths of single ones and single zeros at the mid level
