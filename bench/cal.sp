@@ -69,7 +69,7 @@ rcode1 code1_drv code1 1k
 rcode0 code0_drv code0 1k
 
 .control
-save v(calen) v(code5) v(clk) v(lock) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(calen) v(clk) v(lock) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.tr)
 option temp=$&temp_cal
 tran 1n $&tstop
