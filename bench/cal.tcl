@@ -45,7 +45,81 @@ copy_into $::env(SIGNOFF_HEADER) [file join $folder header.spice]
 copy_into $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 copy_into [file join $root bench load.spice] [file join $folder load.spice]
 copy_into [file join $root bench cal.sp] [file join $folder cal.sp]
-copy_into [file join $root bench cal_op.sp] [file join $folder cal_op.sp]
+
+# Read the core's subcircuit from the netlist, continuation lines joined
+proc core_lines {netlist} {
+    set handle [open $netlist r]
+    set lines {}
+    set inside 0
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+core\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside && [string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+# Sum the currents of every finger with this gate between two nets
+# ngspice gives a finger drawn with drain and source swapped a positive id too, so each finger counts by its size.
+proc finger_sum {lines variable gate first second} {
+    set sum [list "let $variable = 0"]
+    foreach line $lines {
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s} $line -> name drain device_gate source]} {
+            continue
+        }
+        if {$device_gate ne $gate} {
+            continue
+        }
+        if {[lsort [list $drain $source]] eq [lsort [list $first $second]]} {
+            lappend sum "let $variable = $variable + abs(@m.xdut.xcore.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\])"
+        }
+    }
+    if {[llength $sum] == 1} {
+        fail "no finger of gate $gate between $first and $second in the extracted core"
+    }
+    return [join $sum "\n"]
+}
+
+# Copy the operating-point deck, rewritten for an extracted core
+set lines [core_lines $::env(SIGNOFF_NETLIST)]
+if {[llength $lines] == 0} {
+    fail "no core subcircuit in $::env(SIGNOFF_NETLIST)"
+}
+set handle [open [file join $root bench cal_op.sp] r]
+set deck [read $handle]
+close $handle
+if {[lsearch -regexp $lines {^xout\s}] < 0} {
+    puts "cal: extracted core, [llength $lines] lines"
+    set rewritten {}
+    set sums 0
+    foreach line [split $deck "\n"] {
+        if {[string match "let tail_a = @m.*" $line]} {
+            set line [finger_sum $lines tail_a TB xout_tail VSS]
+            incr sums
+        } elseif {[string match "    let follower_\$state = @m.*" $line]} {
+            set line [finger_sum $lines {follower_$state} xrep_rn VDD OUT]
+            incr sums
+        }
+        lappend rewritten [regsub -all {v\(xdut\.xcore\.(\w+)\.(\w+)\)} $line {v(xdut.xcore.\1_\2)}]
+    }
+    set deck [join $rewritten "\n"]
+    if {$sums != 2} {
+        fail "cal_op.sp has $sums of its two device sums"
+    }
+    if {[regexp {xdut\.xcore\.(xout|xrep)\.\w+} $deck found]} {
+        fail "cal_op.sp still names $found after the rewrite"
+    }
+}
+set handle [open [file join $folder cal_op.sp] w]
+puts -nonewline $handle $deck
+close $handle
 
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa"

@@ -100,10 +100,8 @@ end
 * Compare the one-state tail with eight sense units
 option temp=$&temp_cal
 op
-let tail_a = @m.xdut.xout.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xout.xtail2.msky130_fd_pr__nfet_01v8[id]
-let tail_a = tail_a + @m.xdut.xout.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xout.xtail4.msky130_fd_pr__nfet_01v8[id]
-let tail_a = tail_a + @m.xdut.xout.xtail5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xout.xtail6.msky130_fd_pr__nfet_01v8[id]
-let tail_a = tail_a + @m.xdut.xout.xtail7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xout.xtail8.msky130_fd_pr__nfet_01v8[id]
+* bench/cal.tcl rewrites the tail and follower sums and the inner node names for an extracted core
+let tail_a = @m.xdut.xcore.xout.xtail1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xout.xtail8.msky130_fd_pr__nfet_01v8[id]
 let sense_a = v(rref)/(resistor*rref_share)
 let tail_cal_ma = 1000*tail_a
 let ratio_error_pct = 100*(tail_a/(8*sense_a) - 1)
@@ -170,9 +168,9 @@ while index < measure
     destroy all
     op
     let term_$state = i(vterm)
-    let rn_$state = v(xdut.xrep.rn)
+    let rn_$state = v(xdut.xcore.xrep.rn)
     let out_$state = v(out)
-    let follower_$state = @m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[id]
+    let follower_$state = @m.xdut.xcore.xrep.xmf.msky130_fd_pr__nfet_01v8[id]
     let balance_$state = v(xdut.outf) - v(xdut.srf)
   end
   let im_ma = 1000*(term_0 - term_1)

@@ -90,7 +90,7 @@ echo "tbit $&tbit" > link_info.txt
 echo "tstart $&tdata" >> link_info.txt
 echo "settling 20" >> link_info.txt
 wrdata far.txt v(far)
-wrdata rn.txt v(xdut.xrep.rn)
+wrdata rn.txt v(xdut.xcore.xrep_rn)
 wrdata gp.txt v(xdut.gp)
 .endc
 .end

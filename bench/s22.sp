@@ -191,15 +191,9 @@ foreach run code low high
     let solved = 0
     let solved = v(vdd)
     if solved > 0
-      let follower_ma_{$prefix}{$state} = 1000*@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[id]
-      let follower_rgm_{$prefix}{$state} = 1/@m.xdut.xrep.xmf.msky130_fd_pr__nfet_01v8[gm]
-      let knob_ma_{$prefix}{$state} = 1000*@m.xdut.xrep.xknob.msky130_fd_pr__nfet_01v8[id]
-      let rn_{$prefix}{$state} = v(xdut.xrep.rn)
+      let rn_{$prefix}{$state} = v(xdut.xcore.xrep_rn)
       let out_{$prefix}{$state} = v(out)
-      let tail_{$prefix}{$state} = v(xdut.xout.tail)
-      print follower_ma_{$prefix}{$state}
-      print follower_rgm_{$prefix}{$state}
-      print knob_ma_{$prefix}{$state}
+      let tail_{$prefix}{$state} = v(xdut.xcore.xout_tail)
       print rn_{$prefix}{$state}
       print out_{$prefix}{$state}
       print tail_{$prefix}{$state}

@@ -1,7 +1,6 @@
 rasdrv loop stability
 .include ../spice/predriver.spice
-.include ../spice/outpair.spice
-.include ../spice/replica.spice
+.include ../spice/core.spice
 .include ../spice/opamp.spice
 .include ../spice/dac.spice
 .include ../spice/strongarm.spice
@@ -40,8 +39,7 @@ vcalen calen 0 {vdd}
 
 * Top-level wiring, each op-amp output driving its gate through a Tian probe
 xpre din calen gp gn nb vdd 0 predriver
-xout gp gn out vtt tb tailf 0 outpair
-xrep gp gn out tb tr nb knob casg sdrn sense outf srf vdd 0 replica
+xcore gp gn out vtt tb tailf tr nb knob casg sdrn sense outf srf vdd 0 core
 xservo srf outf drive_knob nb vdd 0 opamp
 xrefamp refp refn drive_refg nboot vdd 0 opamp
 xcasamp tailf sdrn drive_casg nb vdd 0 opamp ccw=56

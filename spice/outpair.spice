@@ -25,12 +25,9 @@ xtail8 TAIL TB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 
 
 * Filtered tail copy
 xrf TAIL TAILF VSS sky130_fd_pr__res_high_po_0p35 l=44.4 $ 50 kohm, 100 ns with cf
-xcf TAILF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xcf1 TAILF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ four 0.5 pF plates, 100 ns with xrf
+xcf2 TAILF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcf3 TAILF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcf4 TAILF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* Wire loads
-cw_out OUT VSS 60f
-cw_tail TAIL VSS 80f
-cw_gp GP VSS 40f
-cw_gn GN VSS 40f
-cw_tb TB VSS 150f
 .ends outpair

@@ -1,7 +1,6 @@
 * rasdrv top level
 .include predriver.spice
-.include outpair.spice
-.include replica.spice
+.include core.spice
 .include opamp.spice
 .include dac.spice
 .include strongarm.spice
@@ -10,8 +9,7 @@
 
 * Data path
 xpre DIN CALEN GP GN NB VDD VSS predriver
-xout GP GN OUT VTT TB TAILF VSS outpair
-xrep GP GN OUT TB TR NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS replica
+xcore GP GN OUT VTT TB TAILF TR NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS core
 
 * Servo, reference and sense cascode amplifiers
 xservo SRF OUTF KNOB NB VDD VSS opamp

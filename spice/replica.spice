@@ -44,7 +44,6 @@ xrsw_a RN GP RTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd
 xrsw_b VDD GN RTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 1/8 of the main switch
 xrtail RTAIL TR VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ tail unit on its own diode
 xrdiode TR TR VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3 $ a quarter unit, large for Vrep matching
-cw_tr TR VSS 50f
 
 * Feed-forward from the opposite predriver output
 xcff RN GN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, charge for the RN step
@@ -52,11 +51,9 @@ xcbal VDD GP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ keeps GP and GN loads equal
 
 * Main follower, deep n-well, bulk on source
 xmf VDD RN OUT OUT sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5 $ gm near 20 mS at 1 mA
-cdnw_out OUT VDD 80f $ p-well to deep n-well junction, estimate
 
 * Replica follower, deep n-well, bulk on source
 xmrf VDD RN SR SR sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 1/8 of xmf
-cdnw_sr SR VDD 10f $ p-well to deep n-well junction, estimate
 
 * Follower sinks, 8 units and 1
 xsk1 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6 $ 125 uA from NB at 5 uA/um
@@ -110,7 +107,4 @@ xrs23 rs22 rs23 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xrs24 rs23 VSS VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xcs SRF VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, same pole as xco
 
-* Wire loads
-cw_rn RN VSS 30f
-cw_sr SR VSS 10f
 .ends replica

@@ -19,13 +19,15 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: predriver, outpair, replica, opamp, dac, strongarm, and the top level rasdrv |
+| spice/ | one hand-written subcircuit a block: predriver, outpair, replica, opamp, dac, strongarm, the drawn core (outpair and replica), and the top level rasdrv |
+| layout/core.tcl | Magic script that draws the core from the PDK's device generators |
 | rtl/cal_sar.sv | calibration logic; rtl/cal_sar_cosim.sv wraps it for ngspice's d_cosim |
-| bench/ | ngspice testbenches (link, s22, stability, startup, and block benches under bench/block), the cal and drift command bench (cal.tcl with the decks cal.sp and cal_op.sp), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
-| tests/ | tests of the measurement scripts; tests/cases/make_cases.tcl writes their input waveforms into build/ when the tests run |
+| bench/ | ngspice testbenches (link, s22, stability, startup, core, and block benches under bench/block), the cal and drift command bench (cal.tcl with the decks cal.sp and cal_op.sp), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
+| scripts/ | the signoff runner that prints the open items and check times, the finger merge of the extracted core (merge_fingers.tcl), and the layout picture (layout_png.py) |
+| tests/ | tests of the measurement scripts and the finger merge; tests/cases/make_cases.tcl writes their input waveforms into build/ when the tests run |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy of the project |
-| signoff/ | the signoff configuration, the locked limits, and the list of open items (signoff/pending) |
-| doc/ | design review table and design notes |
+| signoff/ | the signoff configurations of the driver (rasdrv.toml) and of the drawn core (core.toml), the locked limits, and the list of open items (signoff/pending) |
+| doc/ | design review table, design notes and the picture of the core's layout |
 
 ## Pins
 
@@ -44,13 +46,19 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 
 ## Getting started
 
-You need the tools of this project's machine image: ngspice 45, Icarus Verilog, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make` builds the calibration logic and runs the link testbench at the typical corner, printing its figures. `make test` runs the script tests and then `signoff run signoff/rasdrv.toml` whole, prints signoff/pending and the time of each check, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what it needs and runs `make test`.
+You need the tools of this project's machine image: ngspice 45, Icarus Verilog, Magic, Netgen, the KLayout Python module ($PYTHON_EXE), Tcl 8.6 with tcllib, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make` builds the calibration logic, draws the core (`make layout`, into build/layout), extracts it (`make extracted`) and runs the link testbench at the typical corner, printing its figures. `make picture` redraws doc/core_layout.png from the layout. `make test` runs the script tests and then `signoff run` whole on signoff/core.toml and on signoff/rasdrv.toml, prints signoff/pending and the time of each check, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what it needs and runs `make test`.
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds each unmet row with its best figure and each part not built yet.
 
 ## Operating notes
 
 Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 13 us (start-up bench at ss_cold), and a calibration that starts before it has settled lands up to about 3 LSB off. Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
+
+## Layout
+
+The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their MIM capacitors) is drawn by layout/core.tcl from the PDK's Magic device generators. The ten tail units sit in one common-centroid row between dummies, with the sense and replica units at the centre and the TR diode beside the replica unit. The replica switch fingers sit between the four pieces of each main switch, and each follower has its own deep n-well with its p-well on its source. Every port is labelled on its metal3 trunk at the left. signoff/core.toml checks DRC and LVS and runs the core testbench on Magic's extraction (capacitance only). The driver's configuration simulates the same extraction with the parallel fingers merged (scripts/merge_fingers.tcl), which gives the same edges three times faster.
+
+![Layout of the core](doc/core_layout.png)
 
 ## Results
 

@@ -84,7 +84,7 @@ The reference op-amp must stay under 1 mV of offset at 3 sigma, because the repl
 
 ## Code found depended on DIN before reset
 
-With reset released 100 ns into the run, the cal bench found code 30 with DIN low and 27 with DIN high at tt, against the 1 LSB that the predriver's hold should give. The operating points of both cases are identical (GP, GN and the tail node to 0.1 mV), so the hold works. The difference came from the servo, which needs several microseconds: at the first decision TAILF read 0.177 V in one case and 0.234 V in the other, because the servo had settled for the state that DIN set before reset, and a tail unit carries about 1% more per 10 mV of drain voltage near its knee. In a part the reset follows power-up, and CALEN holds the one state for the whole reset, so the servo settles there. The cal bench now holds reset for 10 us (the start-up bench settles in at most 7.4 us), and both cases find the same code at tt and ss_cold. The datasheet requires RSTN low for at least 10 us after the supply is up.
+With reset released 100 ns into the run, the cal bench found code 30 with DIN low and 27 with DIN high at tt, against the 1 LSB that the predriver's hold should give. The operating points of both cases are identical (GP, GN and the tail node to 0.1 mV), so the hold works. The difference came from the servo, which needs several microseconds: at the first decision TAILF read 0.177 V in one case and 0.234 V in the other, because the servo had settled for the state that DIN set before reset, and a tail unit carries about 1% more per 10 mV of drain voltage near its knee. In a part the reset follows power-up, and CALEN holds the one state for the whole reset, so the servo settles there. The cal bench now holds reset for 10 us (the start-up bench then settled in at most 7.4 us), and both cases find the same code at tt and ss_cold. The reset time that the datasheet requires was later raised to 20 us, when the start-up bench was run with CALEN high (below).
 
 ## Follower imbalance between data states
 
@@ -154,3 +154,31 @@ Each block's bench ran once outside CI at the crossings that the specification's
 | ff, -40 C, 1.98 V, R/C high | 97 ps, 7 ps, 0.20 V | 43.0 | 86 deg, 610 ns | 43, 11.79 mA, 610 mV | -6.7 dB |
 
 Every block works at the crossings. The recovery of the sense cascode amplifier (610 ns at the ff cold crossing) stays inside the 640 ns wait. The only miss is S22, as at the locked corners, and the worst S22 of this work (-4.8 dB, ss transistors with low resistors) is the figure the s22 row carries in signoff/pending. No new row was needed.
+
+## Drawn core
+
+The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their capacitors) is drawn by layout/core.tcl from the kit's Magic generators. The ten tail units sit in one row between two dummy units, with the sense and replica units at its centre and the TR diode beside the replica unit. The main switches are four pieces of eight fingers each side, with the replica switch fingers between them. Each follower has its own deep n-well, with its p-well tied to its source through the device's guard ring. Every net reaches a metal3 trunk at the left through metal2 tracks over its row, and the MIM capacitors sit left of the trunks. `signoff run signoff/core.toml` gives zero DRC errors and an LVS match.
+
+Three slips of the script were found by Magic's DRC and by the first extraction. A via on a generator's 0.23 um source or drain stripe had no metal1 surround (4796 errors), so metal1 is now widened around every via. The tracks ended at the last device of the row, short of the deep n-well's tap, which was then left without its VDD via. The scratch cell that the script reads each generated device back from kept the earlier devices, so the second device type was read with the first one's shapes, and each device type now has its own scratch cell.
+
+The extraction (capacitance only) adds this wiring capacitance, against the estimates that the schematic carried before the core was drawn (`signoff extract signoff/core.toml core`, total to all other nets).
+
+| Net | Extracted | Schematic estimate |
+|---|---|---|
+| OUT | 292 fF | 140 fF (wire and deep n-well junction) |
+| RN (replica node) | 147 fF | 30 fF |
+| TAIL | 571 fF | 80 fF |
+| TB | 214 fF | 150 fF |
+| TAILF | 153 fF | none |
+| GP, GN | 95, 91 fF | 40 fF each |
+| RTAIL, SR | 102, 67 fF | none, 20 fF |
+
+The TAIL tracks run over the whole tail row between the VSS tracks, which gives most of their capacitance. The edge of the core alone (core bench) moves from 104 ps on the schematic to 119 ps extracted at tt, and from 101 to 110 ps at ss_hot (`signoff sim signoff/core.toml core --corner X`), against 180 ps.
+
+## Extracted runs three times slower
+
+Magic extracts every finger as its own transistor, so the drawn core has 220 transistors where its schematic has 27. The core bench took 26 s extracted and 4 s on the schematic at tt, and the link bench at tt took 15 minutes, against 9 minutes before, which would take the whole signoff run past 30 minutes. scripts/merge_fingers.tcl merges the fingers that share drain, gate, source, body and length into one device with their summed width, areas and perimeters (220 fingers into 15 devices), and keeps every resistor, MIM capacitor and parasitic capacitor. The driver's configuration simulates that netlist (`extracted` of the core cell in signoff/rasdrv.toml), and signoff/core.toml simulates Magic's own. Because the extraction has no resistance, parallel fingers stay exactly parallel, and the core bench gives 118.36 ps from the merged netlist, in 8.5 s, and 118.64 ps from Magic's at tt.
+
+## Finger currents of an extracted core
+
+The cal bench sums the tail and follower currents with ngspice's device probes, which an extracted netlist renames. bench/cal.tcl now finds the fingers in the netlist by their nets and writes the sums into its copy of bench/cal_op.sp. The first version took each finger with its drain and source drawn the other way round as negative, and the ratio read -100% at ff_hot, because ngspice gives such a finger a positive id as well. Each finger now counts by the size of its current. signoff does not map a probe of a net two levels inside the drawn cell (v(xdut.xcore.xrep.rn)), so the link and s22 decks probe the extracted names (xrep_rn, xout_tail). A run of those two decks with `--schematic` needs the schematic names.
