@@ -62,24 +62,25 @@ The core (output pair, replica, followers, sinks, knob, sense unit and cascode, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the `signoff run signoff/rasdrv.toml` that `make test` ran on this tree on 2026-12-22. Each row names its testbench. A row that misses the specification's limit is listed in signoff/pending with its cause.
+The figures below come from the `.ci/run` of this tree on 2026-12-22 in a fresh clone (`make test`, which ran `signoff run` on signoff/core.toml and signoff/rasdrv.toml). Each row names its testbench. The core row is measured on Magic's extraction of the drawn core. Every row of the driver is measured with the extracted core (capacitance only, parallel fingers merged) and the other blocks (predriver, op-amps, DAC, comparator) as schematics, which have no layout, so signoff labels these figures schematic. A row that misses the specification's limit is listed in signoff/pending with its cause.
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
+| edge of the core alone, extracted (core) | 180 ps | 118.6 | 112.3 | 110.1 | 127.0 | met |
 | PRBS7 bit errors (link) | 0 | 0 | 0 | 0 | 0 | met |
-| rise 20-80% at the load (link) | 180 ps | 102.6 | 103.2 | 105.6 | 100.8 | met |
-| fall 20-80% at the load (link) | 180 ps | 107.7 | 102.0 | 105.1 | 112.6 | met |
+| rise 20-80% at the load (link) | 180 ps | 107.3 | 108.0 | 110.0 | 106.1 | met |
+| fall 20-80% at the load (link) | 180 ps | 116.4 | 109.9 | 112.2 | 122.7 | met |
 | lock (link) | 64 cycles | 57 | 57 | 57 | 57 | met |
-| supply current, PRBS7 (link) | 48 mA at tt | 45.3 | | | | met |
-| worst \|S22\|, both states (s22) | -12 dB | -5.8 | -6.6 | -5.2 | -5.6 | missed |
+| supply current, PRBS7 (link) | 48 mA at tt | 45.4 | | | | met |
+| worst \|S22\|, both states (s22) | -12 dB | -5.2 | -5.7 | -4.8 | -5.1 | missed |
 | modulation current after calibration (cal) | 11.4 to 12.6 mA | 11.82 | 11.60 | 11.64 | 11.79 | met |
-| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.84 to 11.99 | 11.59 to 11.75 | | | met |
-| servo phase margin (stability) | 55 deg | 59.5 | 63.7 | 64.8 | 58.6 | met |
-| other loops' phase margin (stability) | 55 deg | 60.8 | 62.1 | 64.9 | 57.9 | met |
-| settling after a supply ramp (startup) | 20 us | 7.9 | 12.8 | 9.0 | 5.1 | met |
-| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 107.1 | | | | missed |
+| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.75 to 11.95 | 11.45 to 11.69 | | | met |
+| servo phase margin (stability) | 55 deg | 59.3 | 63.5 | 64.7 | 58.5 | met |
+| other loops' phase margin (stability) | 55 deg | 61.5 | 63.0 | 65.5 | 58.7 | met |
+| settling after a supply ramp (startup) | 20 us | 8.0 | 12.9 | 9.1 | 5.1 | met |
+| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 112.6 | | | | missed |
 
-The project's own rows, from the plan's repairs, in the same run:
+The DRC of the core shows no error and its LVS matches (core layout 35343 um2). The project's own rows, from the plan's repairs, in the same run:
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -89,26 +90,27 @@ The project's own rows, from the plan's repairs, in the same run:
 | code with DIN high less code with DIN low (cal) | 1 LSB | 0 | 0 | 0 | 0 | met |
 | SDRN against TAILF at the first decision (cal) | 10 mV | -0.1 | -0.1 | 0.0 | 0.0 | met |
 | tail against eight sense units, ratio_error_pct (cal) | 1% at tt | 0.00 | | | | met |
-| replica swing (cal) | 588 to 612 mV | 607.5 | 593.7 | 604.1 | 601.8 | met |
-| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -5.0 | -5.7 | -5.2 | -4.9 | missed |
+| replica swing (cal) | 588 to 612 mV | 607.5 | 593.7 | 604.1 | 601.9 | met |
+| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -4.6 | -5.0 | -4.8 | -4.5 | missed |
 
 The same runs print these figures for information.
 
 | Figure (testbench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| load step under data, load_step_ma (link) | 11.25 mA | 11.17 mA | 11.34 mA | 10.99 mA |
-| duty-cycle distortion at the load, dcd_ps (link) | 16.0 ps | 32.3 ps | 31.8 ps | 23.9 ps |
-| follower current, zero and one state (cal) | 0.89, 1.27 mA | 0.81, 1.25 mA | 0.85, 1.05 mA | 0.93, 1.44 mA |
-| S22 zero and one state (s22) | -12.0, -5.8 dB | -11.7, -6.6 dB | -9.2, -5.2 dB | -13.6, -5.6 dB |
-| servo unity-gain frequency (stability) | 129 kHz | 57 kHz | 80 kHz | 157 kHz |
+| load step under data, load_step_ma (link) | 11.17 mA | 11.09 mA | 11.24 mA | 10.95 mA |
+| duty-cycle distortion at the load, dcd_ps (link) | 20.7 ps | 30.8 ps | 35.3 ps | 25.5 ps |
+| replica node rise and fall 20-80% (link) | 63, 130 ps | 76, 106 ps | 83, 128 ps | 57, 213 ps |
+| follower current, zero and one state (cal) | 0.89, 1.27 mA | 0.81, 1.25 mA | 0.85, 1.05 mA | 0.93, 1.43 mA |
+| S22 zero and one state (s22) | -12.0, -5.2 dB | -11.7, -5.7 dB | -9.1, -4.8 dB | -13.4, -5.1 dB |
+| servo unity-gain frequency, zero state (stability) | 129 kHz | 57 kHz | 80 kHz | 157 kHz |
 
 The five mismatch seeds of the cal bench print, in order of seed (code, ratio_error_pct, im_ma, vrep_mv):
 
 | Corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
 |---|---|---|---|---|---|
-| tt | 35, -0.28%, 11.84 mA, 611.8 mV | 32, 0.06%, 11.99 mA, 618.2 mV | 38, 0.61%, 11.87 mA, 605.1 mV | 35, 0.27%, 11.86 mA, 607.4 mV | 39, 1.25%, 11.91 mA, 609.4 mV |
-| ss_cold | 41, -0.07%, 11.62 mA, 598.8 mV | 35, 0.31%, 11.75 mA, 606.6 mV | 43, 1.00%, 11.62 mA, 591.8 mV | 39, 0.56%, 11.59 mA, 594.4 mV | 45, 1.75%, 11.65 mA, 595.2 mV |
+| tt | 35, -0.49%, 11.75 mA, 602.3 mV | 35, -0.26%, 11.77 mA, 596.1 mV | 35, 1.35%, 11.88 mA, 605.6 mV | 39, 0.97%, 11.89 mA, 603.1 mV | 35, -0.22%, 11.95 mA, 614.2 mV |
+| ss_cold | 41, -0.29%, 11.50 mA, 587.1 mV | 39, -0.02%, 11.45 mA, 580.5 mV | 41, 1.98%, 11.69 mA, 591.8 mV | 43, 1.47%, 11.63 mA, 589.4 mV | 39, -0.01%, 11.68 mA, 601.6 mV |
 
-The load step under data (link) is lower than im_ma because the link bench releases reset 100 ns into its run, before the servo has settled, and because a step read under data carries the line's slow tail.
+The seeds draw other values than before the core was drawn, because the merged extraction holds each group of parallel fingers (the eight tail units among them) as one device with one draw. The load step under data (link) is lower than im_ma because the link bench releases reset 100 ns into its run, before the servo has settled, and because a step read under data carries the line's slow tail.
 
-The whole signoff run took 15.8 minutes on 8 cores. The longest single runs were the link bench (8.1 minutes at one corner) and the drift command bench (4.5 minutes at one corner). The model, the logic's own bench and flow, and the drawn core are not built yet, so their rows are listed as open. The design notes give the causes of the S22 and drift misses with three attempts each.
+The whole CI run took 18.3 minutes on 8 cores, of which signoff took 0.8 minutes for the core and 17.3 minutes for the driver. The longest single runs were the link bench (8.9 minutes at one corner) and the drift command bench (4.7 minutes at one corner). The model, the logic's own bench and flow are not built yet, so their rows are listed as open. The design notes give the causes of the S22 and drift misses with three attempts each, and what the extraction added.

@@ -182,3 +182,7 @@ Magic extracts every finger as its own transistor, so the drawn core has 220 tra
 ## Finger currents of an extracted core
 
 The cal bench sums the tail and follower currents with ngspice's device probes, which an extracted netlist renames. bench/cal.tcl now finds the fingers in the netlist by their nets and writes the sums into its copy of bench/cal_op.sp. The first version took each finger with its drain and source drawn the other way round as negative, and the ratio read -100% at ff_hot, because ngspice gives such a finger a positive id as well. Each finger now counts by the size of its current. signoff does not map a probe of a net two levels inside the drawn cell (v(xdut.xcore.xrep.rn)), so the link and s22 decks probe the extracted names (xrep_rn, xout_tail). A run of those two decks with `--schematic` needs the schematic names.
+
+## Driver figures with the extracted core
+
+The CI run of 2026-12-22 (`.ci/run`, extracted core with the other blocks as schematics) moves the driver's figures against the last schematic run as follows. Rise goes from 101 to 106 ps to 106 to 110 ps, and fall from 102 to 113 ps to 110 to 123 ps, both inside 180 ps. The one state's S22 goes from -5.2 to -6.6 dB to -4.8 to -5.7 dB, so the s22 and s22_offcode rows stay open with the extracted figures. The replica node now rises in 57 to 83 ps and falls in 106 to 213 ps (20-80%, link bench), where the schematic gave about 40 ps each way at tt and the plan budgets 90 ps. Its wiring (147 fF) is five times the schematic's estimate, and the feed-forward capacitors were sized for the estimate. The output edges keep their margin because half of each step comes straight from the current step. im, lock, phase margins, start-up and drift are within 0.1 mA, 0 cycles, 1 degree and 0.1 us of the schematic figures.
