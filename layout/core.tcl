@@ -1,7 +1,7 @@
 # rasdrv drawn core
 
 # Coordinates are Magic internal units of 5 nm unless a name ends in _um.
-set build [expr {[info exists env(CORE_BUILD)] ? $env(CORE_BUILD) : "build/layout"}]
+set build build/layout
 file mkdir $build [file join $build scratch]
 snap internal
 drc off
