@@ -24,7 +24,7 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	test -s $@
 
-# The drivers' benches simulate the extraction with parallel fingers merged, because
+# The driver's benches simulate the extraction with parallel fingers merged, because
 # Magic gives every finger its own device and the runs are then three times slower.
 extracted: build/extracted/core_merged.spice
 
