@@ -56,7 +56,7 @@ Hold RSTN low for at least 20 us after the supply is up and before every recalib
 
 ## Layout
 
-The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their MIM capacitors) is drawn by layout/core.tcl from the PDK's Magic device generators. The ten tail units sit in one common-centroid row between dummies, with the sense and replica units at the centre and the TR diode beside the replica unit. The replica switch fingers sit between the four pieces of each main switch, and each follower has its own deep n-well with its p-well on its source. Every port is labelled on its metal3 trunk at the left. signoff/core.toml checks DRC and LVS and runs the core testbench on Magic's extraction (capacitance only). The driver's configuration simulates the same extraction with the parallel fingers merged (scripts/merge_fingers.tcl), which gives the same edges three times faster.
+The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their MIM capacitors) is drawn by layout/core.tcl from the PDK's Magic device generators. The ten tail units sit in one common-centroid row between dummies, with the sense and replica units at the centre and the TR diode beside the replica unit. The replica switch fingers sit between the four pieces of each main switch, and each follower has its own deep n-well with its p-well on its source. Every port is labelled on its metal3 trunk at the left. signoff/core.toml checks DRC and LVS and runs the core testbench on Magic's extraction (capacitance only). The driver's configuration simulates the same extraction with the parallel fingers merged (scripts/merge_fingers.tcl), which runs three times faster and gives the core bench edge within 0.3 ps of Magic's netlist.
 
 ![Layout of the core](doc/core_layout.png)
 
