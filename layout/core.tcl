@@ -309,19 +309,23 @@ proc track_depth {list} {
     return $depth
 }
 
-proc mos_row {row y devices below over above} {
-    set base [expr {$y + [track_depth $below] + [units 0.4]}]
+# Place a row's devices from the left, each entry {instance type parameters gap_um}, and return the next free x
+proc place_row {devices base spacing_um} {
     set x $::row_left
-    set placed {}
     foreach spec $devices {
         lassign $spec instance type parameters gap_um
         if {$gap_um ne ""} {
             incr x [units $gap_um]
         }
-        set right [device $instance $type $x $base $parameters]
-        lappend placed $instance
-        set x [expr {$right + [units 0.6]}]
+        set x [expr {[device $instance $type $x $base $parameters] + [units $spacing_um]}]
     }
+    return $x
+}
+
+proc mos_row {row y devices below over above} {
+    set base [expr {$y + [track_depth $below] + [units 0.4]}]
+    set x [place_row $devices $base 0.6]
+    set placed [lmap spec $devices {lindex $spec 0}]
     set ::row_right($row) [expr {$x + [units 2.5]}]
     set stripes [dict get $::shape([lindex $placed 0]) ndiffc]
     set low [lindex [lsort -integer -index 1 $stripes] 0 1]
@@ -335,19 +339,13 @@ proc mos_row {row y devices below over above} {
     return [lay_tracks $row above $above [expr {$top + [units 0.4]}] $::trunk_right $::row_right($row)]
 }
 
-# Rows of resistors, each list entry {instance type parameters gap_um}
+# Rows of resistors
 proc resistor_row {row y devices below above} {
     set base [expr {$y + [track_depth $below] + [units 0.6]}]
-    set x $::row_left
+    set x [place_row $devices $base 0.5]
     set top 0
     foreach spec $devices {
-        lassign $spec instance type parameters gap_um
-        if {$gap_um ne ""} {
-            incr x [units $gap_um]
-        }
-        set right [device $instance $type $x $base $parameters]
-        set top [expr {max($top, [lindex $::box($instance) 3])}]
-        set x [expr {$right + [units 0.5]}]
+        set top [expr {max($top, [lindex $::box([lindex $spec 0]) 3])}]
     }
     set ::row_right($row) [expr {$x + [units 0.5]}]
     lay_tracks $row below $below $y $::trunk_right $::row_right($row)
@@ -375,7 +373,6 @@ proc isolate {instance row vdd} {
     set outer [units 1.0]
     rect nsubdiff [expr {$hx1 - $outer}] [expr {$hy1 - $outer}] [expr {$hx2 + $outer}] [expr {$hy1 - $inner}]
     rect nsubdiff [expr {$hx1 - $outer}] [expr {$hy2 + $inner}] [expr {$hx2 + $outer}] [expr {$hy2 + $outer}]
-    set taps {}
     foreach {a b} [list [expr {$hx1 - $outer}] [expr {$hx1 - $inner}] [expr {$hx2 + $inner}] [expr {$hx2 + $outer}]] {
         rect nsubdiff $a [expr {$hy1 - $outer}] $b [expr {$hy2 + $outer}]
         set centre [expr {($a + $b) / 2}]

@@ -21,7 +21,6 @@ proc number {text} {
 
 # Merge every MOS finger that shares drain, gate, source, body, model and length
 proc merge {lines} {
-    set order {}
     set groups [dict create]
     set output {}
     foreach line $lines {
