@@ -7,6 +7,8 @@ rasdrv calibration transient
 .include load.spice
 .include settings.spice
 
+.param vtt=0.82
+
 * The clock starts just before release to keep the reset cheap.
 .param tclk=20n trelease=1u tstop={trelease+1.3u} wait=32
 .csparam wait={wait}
@@ -70,7 +72,7 @@ rcode0 code0_drv code0 1k
 
 .control
 save v(calen) v(clk) v(lock) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.tr)
+save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.tr) v(xdut.knob)
 option temp=$&temp_cal
 tran 1n $&tstop
 
@@ -102,6 +104,16 @@ meas tran sdrn_first find v(xdut.sdrn) at=$&tfirst
 meas tran tailf_first find v(xdut.tailf) at=$&tfirst
 let sense_error_mv = 1000*(sdrn_first - tailf_first)
 print sense_error_mv
+
+* Servo output at time zero and at the first decision
+* The two agree when the run started from a real operating point of the
+* reset state, and not from a transient that ngspice ran in its place.
+meas tran knob_start find v(xdut.knob) at=0
+meas tran knob_first find v(xdut.knob) at=$&tfirst
+let knob_start_v = knob_start
+let knob_first_v = knob_first
+print knob_start_v
+print knob_first_v
 
 * Read TR as a check that the operating-point deck drew the same mismatch
 meas tran tr_end find v(xdut.tr) at=$&tcode

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Calibration legs for the cal and drift benches
+# Calibration legs for the cal and drift benches, and the calibration that
+# the s22 and stability benches run before their small-signal decks
 
 source [file join [file dirname [info script]] figures.tcl]
 
@@ -10,8 +11,8 @@ proc fail {message} {
 
 # Read the run's corner from signoff
 set mode [lindex $argv 0]
-if {$mode ni {cal drift}} {
-    fail "usage: cal.tcl cal|drift"
+if {$mode ni {cal drift s22 stability}} {
+    fail "usage: cal.tcl cal|drift|s22|stability"
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
     if {![info exists ::env($name)]} {
@@ -27,12 +28,14 @@ if {$mode eq "cal"} {
     set legs [list \
         [list cal $corner_temp 0 [list $corner_temp]] \
         [list din_one $corner_temp 1 {}]]
-} else {
+} elseif {$mode eq "drift"} {
     set legs {
         {from_room 27 0 {-40 85}}
         {from_cold -40 0 {85}}
         {from_hot 85 0 {-40}}
     }
+} else {
+    set legs [list [list cal $corner_temp 0 {}]]
 }
 
 # Fill the run folder
@@ -45,6 +48,9 @@ copy_into $::env(SIGNOFF_HEADER) [file join $folder header.spice]
 copy_into $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 copy_into [file join $root bench load.spice] [file join $folder load.spice]
 copy_into [file join $root bench cal.sp] [file join $folder cal.sp]
+if {$mode in {s22 stability}} {
+    copy_into [file join $root bench $mode.sp] [file join $folder $mode.sp]
+}
 
 # Read the core's subcircuit from the netlist, continuation lines joined
 proc core_lines {netlist} {
@@ -172,7 +178,8 @@ proc write_settings {folder lines} {
 set results {}
 foreach leg $legs {
     lassign $leg name temp_cal din_one temps
-    puts "cal: leg $name, calibrate at $temp_cal C, DIN [expr {$din_one ? "high" : "low"}], measure at [join $temps ", "]"
+    set measured [expr {[llength $temps] ? ", measure at [join $temps ", "] C" : ""}]
+    puts "cal: leg $name, calibrate at $temp_cal C, DIN [expr {$din_one ? "high" : "low"}]$measured"
     write_settings $folder [list \
         ".model sar d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build cal_sar.vvp]\"\]" \
         ".param din_cal=\{[expr {$din_one ? "vdd" : "0"}]\}" \
@@ -214,13 +221,13 @@ proc report {name value} {
 if {[catch {
     if {$mode eq "cal"} {
         set pairs [dict get $results cal]
-        foreach name {lock_cycles code sense_error_mv tr_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
+        foreach name {lock_cycles code knob_start_v knob_first_v sense_error_mv tr_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
             report $name [figures::one $pairs $name]
         }
         set code_din_one [figures::one [dict get $results din_one] code]
         report code_din_one $code_din_one
         report code_shift_lsb [expr {$code_din_one - [figures::one $pairs code]}]
-    } else {
+    } elseif {$mode eq "drift"} {
 
         # Print each leg's figures, then the span over all legs
         set currents {}
@@ -249,6 +256,32 @@ if {[catch {
         lassign [figures::span $swings] low high
         report vrep_low_mv $low
         report vrep_high_mv $high
+    } else {
+
+        # Run the small-signal deck at the code found and relay its figures
+        set pairs [dict get $results cal]
+        foreach name {lock_cycles knob_start_v knob_first_v} {
+            report $name [figures::one $pairs $name]
+        }
+        set code [expr {int(round([figures::one $pairs code]))}]
+        puts "cal: $mode deck at code $code"
+        write_settings $folder [list ".csparam code_found=$code"]
+        foreach {name value} [run_deck $folder $mode.sp $mode.log] {
+            report $name $value
+        }
+        if {$mode eq "s22"} {
+            set script [file join $root bench s22.tcl]
+            set states {}
+            foreach state {zero one} {
+                lappend states $state=[file join $folder z_$state.txt]
+            }
+            set offcode {}
+            foreach state {low_zero low_one high_zero high_one} {
+                lappend offcode $state=[file join $folder z_$state.txt]
+            }
+            puts [exec tclsh $script {*}$states]
+            puts [exec tclsh $script --total s22_offcode_db {*}$offcode]
+        }
     }
 } message]} {
     fail $message

@@ -8,10 +8,12 @@ rasdrv static load step at the code found
 .include load.spice
 .include settings.spice
 
+.param vtt=0.82
+
 .csparam supply={vdd}
 .csparam resistor={rref}
-* RREF carries 0.971 of the sense unit's current by design (xmir_out in the dac)
-.csparam rref_share=0.971
+* RREF carries 0.911 of the sense unit's current by design (xmir_out in the dac)
+.csparam rref_share=0.911
 
 * Supplies and board rails
 vdd vdd 0 {vdd}

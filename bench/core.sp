@@ -16,8 +16,8 @@ core edge at the far-end termination
 .param vhigh={vdd} vlow=0.41
 
 * Sense current that calibration sets
-* The DAC's RREF leg carries 0.971 of the sense current and holds RREF at VREF (0.9 V).
-.param isense={0.9/(0.971*rref)}
+* The DAC's RREF leg carries 0.911 of the sense current and holds RREF at VREF (0.9 V).
+.param isense={0.9/(0.911*rref)}
 
 .csparam supply={vdd}
 .csparam vhigh={vhigh}

@@ -199,6 +199,49 @@ proc edges::pulse_widths {samples bits tbit tstart settling base top} {
     return $means
 }
 
+# Return the levels at the centre of the last bit of the longest run of each value
+# These are the most settled levels of the stream, because a lossy line leaves
+# a slow tail after every edge.
+proc edges::run_levels {samples bits tbit tstart settling base top} {
+    set middle [expr {($base + $top) / 2.0}]
+    set delay [edges::delay $samples $bits $tbit $tstart $middle]
+    set longest [dict create 0 {0 -1} 1 {0 -1}]
+    set length 0
+    for {set index 0} {$index < [llength $bits]} {incr index} {
+        set bit [lindex $bits $index]
+        if {$index > 0 && [lindex $bits $index-1] == $bit} {
+            incr length
+        } else {
+            set length 1
+        }
+        if {$index >= $settling && $length > [lindex [dict get $longest $bit] 0]} {
+            dict set longest $bit [list $length $index]
+        }
+    }
+    set levels {}
+    foreach bit {0 1} {
+        set last [lindex [dict get $longest $bit] 1]
+        if {$last < 0} {
+            error "the pattern has no [expr {$bit ? "one" : "zero"}] after the settling bits"
+        }
+        set when [expr {$tstart + $delay + ($last + 0.5) * $tbit}]
+        lappend levels [edges::value_at $samples $when]
+    }
+    return $levels
+}
+
+# Interpolate the waveform at one time
+proc edges::value_at {samples when} {
+    for {set index 1} {$index < [llength $samples]} {incr index} {
+        if {[lindex $samples $index 0] >= $when} {
+            lassign [lindex $samples $index-1] time0 value0
+            lassign [lindex $samples $index] time1 value1
+            return [expr {$value0 + ($when - $time0) / ($time1 - $time0) * ($value1 - $value0)}]
+        }
+    }
+    error "the waveform ends before [format %g $when] s"
+}
+
 proc edges::main {arguments} {
     set prefix ""
     set info ""
@@ -239,7 +282,9 @@ proc edges::main {arguments} {
     puts "${prefix}base_v = [format %.4f $base]"
     puts "${prefix}top_v = [format %.4f $top]"
     if {$load ne ""} {
-        puts "${prefix}load_step_ma = [format %.3f [expr {1000.0 * ($top - $base) / $load}]]"
+        lassign [edges::run_levels [edges::window [wave::read_wave [lindex $files 0]] $tstart] \
+            [prbs::stream $settling] $tbit $tstart $settling $base $top] zero one
+        puts "${prefix}load_step_ma = [format %.3f [expr {1000.0 * abs($zero - $one) / $load}]]"
     }
     if {$errors} {
         set all [wave::read_wave [lindex $files 0]]

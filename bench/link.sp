@@ -4,8 +4,14 @@ rasdrv link: reset, calibration, PRBS7 into the line
 .include prbs7.spice
 
 .param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
-.param tbit={1/bitrate} tedge=60p trelease=100n tdata=1.4u
+
+* The run starts settled in the reset state, so reset can be short. The data
+* starts after lock (57 cycles).
+.param tclk=20n trelease=100n wait=32
+.param tbit={1/bitrate} tedge=60p tdata={trelease+60*tclk}
 .param tstop={tdata+147*tbit+2n}
+.csparam tclk={tclk}
+.csparam wait={wait}
 .csparam tbit={tbit}
 .csparam tdata={tdata}
 .csparam trelease={trelease}
@@ -22,7 +28,7 @@ rdin dinsrc din 50
 cpdin din 0 0.15p
 
 * Clock, reference and reference resistor, each with its pad
-vclk clksrc 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vclk clksrc 0 pulse(0 {vdd} {trelease-90n} 100p 100p {tclk/2-100p} {tclk})
 rclk clksrc clk 50
 cpclk clk 0 0.15p
 vvref vrefsrc 0 0.9
@@ -51,8 +57,14 @@ adac [dlock dcalen dc5 dc4 dc3 dc2 dc1 dc0] [lock calen_drv code5_drv code4_drv 
 rlock lock 0 1meg
 
 * Logic output resistance into the code and enable pins
-rcalen calen_drv calen 1k
-rcode5 code5_drv code5 1k
+* The bridges read low in the initial operating point, before Icarus has run,
+* so a source that falls to zero as the logic's reset levels rise (1 ns) gives that
+* point CALEN high and code 32. The driver then starts settled in its reset
+* state, as after a reset held for longer than the servo's settling time.
+vcalenreset calen_reset calen_drv pwl(0 {vdd} 1n {vdd} 1.15n 0)
+rcalen calen_reset calen 1k
+vcode5reset code5_reset code5_drv pwl(0 {vdd} 1n {vdd} 1.15n 0)
+rcode5 code5_reset code5 1k
 rcode4 code4_drv code4 1k
 rcode3 code3_drv code3 1k
 rcode2 code2_drv code2 1k
@@ -65,8 +77,19 @@ tran 5p $&tstop 0 10p
 * Lock and code
 let half = supply/2
 meas tran tlock when v(lock)=$&half rise=1
-let lock_cycles = floor((tlock - trelease)/20n) + 1
+let lock_cycles = floor((tlock - trelease)/tclk) + 1
 print lock_cycles
+
+* Servo output at the start, at the first trial and over the data
+* KNOB at time zero equal to KNOB at the first trial shows that the run
+* started from a real operating point of the reset state.
+let tfirst = trelease + (wait + 3.5)*tclk
+meas tran knob_start find v(xdut.knob) at=0
+meas tran knob_first find v(xdut.knob) at=$&tfirst
+let knob_start_v = knob_start
+let knob_first_v = knob_first
+print knob_start_v
+print knob_first_v
 let code = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5
@@ -84,6 +107,10 @@ meas tran ivtt avg i(vvtt) from=$&from to=$&to
 meas tran iterm avg i(vterm) from=$&from to=$&to
 let idd_ma = -1000*(ivdd + ivtt + iterm)
 print idd_ma
+meas tran knob_from find v(xdut.knob) at=$&from
+meas tran knob_to find v(xdut.knob) at=$&to
+let knob_drift_mv = 1000*(knob_to - knob_from)
+print knob_drift_mv
 
 * Write the waveforms for bench/edges.tcl
 echo "tbit $&tbit" > link_info.txt

@@ -1,9 +1,13 @@
 rasdrv output match at the package node
-.include ../spice/rasdrv.spice
+* Run by bench/cal.tcl after bench/cal.sp, in the same run folder, with the
+* code that the calibration logic found in settings.spice.
+.include header.spice
+.include cells.spice
+.include top.spice
 .include load.spice
+.include settings.spice
 
-.param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
-.param rterm=51
+.param vtt=0.82 rterm=51
 .csparam supply={vdd}
 .csparam rterm={rterm}
 
@@ -61,8 +65,6 @@ let ok = 1
 let solved = 0
 let points = 0
 let code = 0
-let weight = 32
-let trial = 0
 let level = 0
 let bitvalue = 0
 let run_code = 0
@@ -79,30 +81,8 @@ foreach name zero one low_zero low_one high_zero high_one
   echo "" > z_{$name}.txt
 end
 
-* Search the code as the SAR does, with the one state held by CALEN
-* The servo output stays free during the search.
-alter rfknob = 1e12
-while weight >= 1
-  let trial = code + weight
-  foreach bit 0 1 2 3 4 5
-    let bitvalue = floor(trial/2^$bit) - 2*floor(trial/2^($bit+1))
-    let level = supply*bitvalue
-    alter vcode$bit = level
-  end
-  destroy all
-  op
-  let solved = 0
-  let solved = v(vdd)
-  if solved > 0
-    if v(rref) < v(vref)
-      let code = trial
-    end
-  else
-    echo "s22: operating point failed at trial code $&trial"
-    let ok = 0
-  end
-  let weight = weight/2
-end
+* Judge the code that the calibration transient found
+let code = code_found
 print code
 
 * Release calibration and hold the servo output

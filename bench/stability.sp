@@ -1,12 +1,13 @@
 rasdrv loop stability
-.include ../spice/predriver.spice
-.include ../spice/core.spice
-.include ../spice/opamp.spice
-.include ../spice/dac.spice
-.include ../spice/strongarm.spice
+* Run by bench/cal.tcl after bench/cal.sp, in the same run folder, with the
+* code that the calibration logic found in settings.spice. The top level is
+* wired here again so that each op-amp drives its gate through a Tian probe.
+.include header.spice
+.include cells.spice
 .include load.spice
+.include settings.spice
 
-.param vdd=1.8 vtt=0.82 rref=600
+.param vtt=0.82
 .csparam supply={vdd}
 
 * Supplies and board rails
@@ -64,20 +65,12 @@ rfar far vttboard 50
 save rref vref knob drive_knob refg drive_refg casg drive_casg
 save vprobe_knob#branch vprobe_refg#branch vprobe_casg#branch
 
-* Search the code in the one state as the calibration logic does
-alter vdin dc = $&supply
-let code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  alter vcode$bit dc = $&supply
-  op
-  if v(rref) < v(vref)
-    let code = code + weight
-  else
-    alter vcode$bit dc = 0
-  end
-  let weight = weight/2
-  destroy all
+* Apply the code that the calibration transient found
+let code = code_found
+foreach bit 0 1 2 3 4 5
+  let bitvalue = floor(code/2^$bit) - 2*floor(code/2^($bit+1))
+  let level = supply*bitvalue
+  alter vcode$bit dc = $&level
 end
 print code
 

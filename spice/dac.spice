@@ -378,13 +378,15 @@ xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm for 20 uA
 xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same diode as NB
 
 * sense mirror into RREF
-* The RREF leg is 0.971 of the sense leg, so calibration sets the tail 3% above
-* 12 mA. The load loses that to the 1.3 ohm of bond wire and line in series
-* with its termination and to the followers' imbalance between data states.
+* The RREF leg is 0.911 of the sense leg, so calibration sets the tail 9.7%
+* above 12 mA. The load loses that to the 1.3 ohm of bond wire and line in
+* series with its termination, to the followers' imbalance between data states
+* and to the tail's knee, which the calibration trials see only in part. The
+* ratio centres the load current on 12 mA over the four corners.
 xmir_in sense_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ 1.5 uA/um keeps SENSE above 0.5 V at ss_cold
 xcas_in SENSE casc sense_top sense_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ same density as the mirror, bulk on source
-xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=932 l=0.25 nf=48 ad=135.1 as=140.8 pd=945.5 ps=984.9 $ 0.971 of xmir_in, see below
-xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=932 l=0.25 nf=48 ad=135.1 as=140.8 pd=945.5 ps=984.9 $ same density as xmir_out
+xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=875 l=0.25 nf=48 ad=126.8 as=132.2 pd=887.8 ps=924.8 $ 0.911 of xmir_in, see above
+xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=875 l=0.25 nf=48 ad=126.8 as=132.2 pd=887.8 ps=924.8 $ same density as xmir_out
 cw_sense SENSE VSS 0.05p
 
 * cascode bias, off and pulled up while CALEN is low

@@ -64,6 +64,12 @@ tcltest::test load_step {load step of a 0.6 V swing into 50 ohm} -body {
     near [figure $text load_step_ma] 12.0 0.01
 } -result 1
 
+tcltest::test load_step_settled {load step at the end of the longest runs, not at the common levels} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --load 50 [file join $cases prbs_creeping.txt]]
+    set expected [expr {1000.0 * (0.6 - 0.06 * exp(-6) - 0.06 * exp(-5)) / 50}]
+    near [figure $text load_step_ma] $expected 0.002
+} -result 1
+
 tcltest::test no_errors {clean PRBS7 at the far end} -body {
     set text [run_edges --info [file join $cases prbs_info.txt] --errors --inverted [file join $cases prbs_clean.txt]]
     figure $text bit_errors

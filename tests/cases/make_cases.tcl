@@ -113,6 +113,33 @@ write_file [file join $folder prbs_late.txt] [stream_wave $bits $tbit -1 [expr {
 write_file [file join $folder prbs_wide_ones.txt] [stream_wave $bits $tbit -1 0.0 10e-12]
 write_file [file join $folder prbs_wide_zeros.txt] [stream_wave $bits $tbit -1 0.0 -10e-12]
 
+# Same stream whose level creeps toward its target over each run, as after a
+# lossy line. Position p in a run sits 0.06 exp(-p) V short of 0.2 V (one) or
+# 0.8 V (zero), so the settled step is read at the end of the longest runs.
+proc creeping_wave {bits tbit} {
+    set steps {}
+    set position 0
+    for {set index 0} {$index < [llength $bits]} {incr index} {
+        set bit [lindex $bits $index]
+        if {$index > 0 && [lindex $bits $index-1] == $bit} {
+            incr position
+        } else {
+            set position 0
+        }
+        set short [expr {0.06 * exp(-$position)}]
+        set target [expr {$bit ? 0.2 + $short : 0.8 - $short}]
+        lappend steps [list [expr {$index * $tbit + 1e-9}] $target 60e-12]
+    }
+    set lines {}
+    set stop [expr {int(([llength $bits] * $tbit + 2e-9) / 20e-12)}]
+    for {set sample 0} {$sample <= $stop} {incr sample} {
+        set time [expr {$sample * 20e-12}]
+        lappend lines [format "%.6e %.9f" $time [rc_value $steps $time 0.8]]
+    }
+    return $lines
+}
+write_file [file join $folder prbs_creeping.txt] [creeping_wave $bits $tbit]
+
 # Port impedances: freq re im
 proc impedance {points} {
     set lines {}
