@@ -22,7 +22,7 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 | spice/ | one hand-written subcircuit a block: predriver, outpair, replica, opamp, dac, strongarm, the drawn core (outpair and replica), and the top level rasdrv |
 | layout/core.tcl | Magic script that draws the core from the PDK's device generators |
 | rtl/cal_sar.sv | calibration logic; rtl/cal_sar_cosim.sv wraps it for ngspice's d_cosim |
-| bench/ | ngspice testbenches (link, s22, stability, startup, core, and block benches under bench/block), the cal and drift command bench (cal.tcl with the decks cal.sp and cal_op.sp), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
+| bench/ | ngspice testbenches (link, startup, core, and block benches under bench/block), the command benches of bench/cal.tcl (cal and drift, and s22 and stability, which run the calibration transient cal.sp first and then their small-signal deck s22.sp or stability.sp at the code that the logic found; cal_op.sp holds the static operating points), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
 | scripts/ | the signoff runner that prints the open items and check times, the finger merge of the extracted core (merge_fingers.tcl), and the layout picture (layout_png.py) |
 | tests/ | tests of the measurement scripts and the finger merge; tests/cases/make_cases.tcl writes their input waveforms into build/ when the tests run |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy of the project |
@@ -35,7 +35,7 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 |---|---|---|
 | DIN | in | CMOS data, 0 to VDD |
 | OUT | out | driver output to the bond wire |
-| VTT | supply | return of the dummy resistor, 0.82 V board rail |
+| VTT | supply | return of the dummy resistor, 0.82 V board rail, the same as the far-end termination's rail |
 | VREF | in | 0.9 V calibration reference |
 | RREF | out | external 600 ohm reference resistor to VSS |
 | CLK | in | 50 MHz calibration clock |

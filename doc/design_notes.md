@@ -108,7 +108,9 @@ With 432 TR units the replica swing read 594 mV at tt and 566 mV at ff_hot in th
 
 ## Load current centred
 
-With a one-to-one sense mirror the calibrated load step read 11.48 to 11.67 mA at the four corners, 3 to 4% below 12 mA, although the tail was within 0.4% of eight times the RREF current. The far-end termination sees the output step across 51.3 ohm (the 1.3 ohm of bond wire and line sections in series with its 50 ohm), which costs 2.5%, and the followers' imbalance between the data states costs about 1% more. The RREF leg of the sense mirror is now 0.971 of the sense leg, so the calibration sets the tail about 3% above 12 mA, and the load step reads 11.60 to 11.82 mA (cal bench). The cal bench's ratio_error_pct compares the tail with eight times the sense current that this ratio implies.
+With a one-to-one sense mirror the calibrated load step read 11.48 to 11.67 mA at the four corners, 3 to 4% below 12 mA, although the tail was within 0.4% of eight times the RREF current. The far-end termination sees the output step across 51.3 ohm (the 1.3 ohm of bond wire and line sections in series with its 50 ohm), which costs 2.5%, and the followers' imbalance between the data states costs about 1% more. An RREF leg at 0.971 of the sense leg gave 11.60 to 11.82 mA, a mean 2.4% below 12 mA over the corners, which left a part calibrated at -40 C at 11.398 mA at 85 C.
+
+The load sees only about half of a change of the tail current, because its step is about the mean of the tail's step and the replica swing, which TR fixes, and the trials see part of the tail's knee. An RREF leg at 0.948 raised the mean by only 0.9% (11.69 to 11.95 mA). The leg is now 0.911 of the sense leg (875 um against 960 um), and the cal bench reads 12.091, 11.896, 11.824 and 12.048 mA at tt, ss_cold, ss_hot and ff_hot, a mean of 11.965 mA, 0.3% below 12 mA (`signoff sim signoff/rasdrv.toml cal --corner X --samples 0`, extracted core). The codes are 44, 49, 57 and 39. The cal bench's ratio_error_pct compares the tail with eight times the sense current that this ratio implies.
 
 ## Drift after calibration: three attempts
 
@@ -120,7 +122,7 @@ The drift bench calibrates at one temperature and measures at another with the s
 | 2 | knob 0.6 um long (the replica swing no longer falls at ff_hot) | 11.45 mA at ff_hot, 11.29 mA at ss_cold |
 | 3 | RREF leg of the sense mirror at 0.971 (load current centred) | 11.398 mA at ss_cold (calibrated at -40 C, measured at 85 C) |
 
-In the models that signoff loads every fixed-width segment drifts 3.4 to 5.9% from -40 to 85 C with the same sign, so no mix of lengths cancels it, and only res_high_po may be used. The reference current falls by about 4.5% between the two ends, and the load by about half of that. The drift_low row stays in signoff/pending with 11.398 mA.
+In the models that signoff loads every fixed-width segment drifts 3.4 to 5.9% from -40 to 85 C with the same sign, so no mix of lengths cancels it, and only res_high_po may be used. The reference current falls by about 4.5% between the two ends, and the load by about half of that. Once the load current was centred on 12 mA (above), the drift bench gives 11.637 to 12.081 mA at ss_cold and 11.791 to 12.476 mA at ff_hot (`signoff sim signoff/rasdrv.toml drift --corner X --samples 0`), so the drift_low and drift_high rows are met with the drift unchanged.
 
 ## Start-up in the reset state
 
@@ -141,7 +143,25 @@ At ss_cold the follower gate sits 66 mV below the 1.62 V supply in the zero stat
 
 ## Code from the search against the logic's code
 
-At every corner the operating-point search of the s22 bench ends 3 to 14 codes above the code that the logic finds in the cal bench's transient (38 against 35 at tt, 63 against 49 at ss_hot, where the search reaches the top of the range). The s22 and stability rows are therefore judged at a somewhat higher current than calibration sets, and the code_range row, which reads the logic's code, is met. The cause was not found in this work. A review run saw the logic reject code 32 at tt although RREF sat 2.6 mV below VREF at its operating point, which points at the comparator or at RREF's settling during the trials.
+The s22 and stability benches used to find their code by a search of operating points, which ended 3 to 14 codes above the code that the logic finds in the cal bench's transient (38 against 35 at tt, 63 against 49 at ss_hot). Scratch runs in `build/work/r25` (signoff's corner headers, the extracted core, RREF leg at 0.971) compared the transient's decisions with operating points at the same trial codes.
+
+| Code | tt, operating point | tt, transient at the decision | ss_hot, operating point | ss_hot, transient at the decision |
+|---|---|---|---|---|
+| 32 | -27.5 mV | -27.1 mV | -117.7 mV | -117.3 mV |
+| 48 | 27.2 mV | 90.9 mV | -50.2 mV | -4.8 mV |
+| 36 or 56 | -9.8 mV (36) | -0.8 mV (36) | -29.1 mV (56) | 49.1 mV (56) |
+
+The figures are RREF less VREF. In an operating point the servo has settled in the one state, so each code step moves OUT and the tail node down by the whole current step times the line's 50 ohm. The tail and sense units sit in their knee (0.11 to 0.17 V at tt), so the sense current then rises by only a quarter to a half of an LSB per code, and the search's LSB at RREF is 2.3 to 4.6 mV instead of 9.5 mV. The search therefore climbs codes, and at ss_hot it reaches code 63. An 80 ns trial is far too short for the servo, and in it OUT moves with the follower in parallel with the line, about half as far. Under data the servo balances the average of the two states, which is nearer the trial's case, and the logic's code gives a load current within 1.2% of the mean at every corner (cal bench). The search was the wrong one. The s22 and stability benches now run the cal bench's calibration transient first and judge its code.
+
+The same runs show a smaller fault of the transient itself. With KNOB held at its reset value and the code stepped as the logic steps it, the tail node and OUT step at once, but TAILF (50 kohm with 2 pF, 100 ns) and the sense drain that the cascode amplifier holds at TAILF follow late. At the decision, 60 ns into the trial, RREF is off the value it settles to by 38 mV (4 LSB) after the step from 32 to 48, 7 mV after a 4-code step, 3.5 mV after a 2-code step and 2 mV after the last 1-code step (tt). The plan allows a quarter LSB (2.4 mV). A scratch core with TAILF at 10 ns did not help, because the sense cascode loop (585 to 890 kHz unity gain) then lags by as much. The early decisions keep their margin, and the error of the last ones biases the code by up to about one LSB low at every corner, which the centring of the load current below absorbs. A loop that settles in 60 ns needs a sense-drain amplifier of about 10 MHz, which the shared op-amp cannot give because of its mirror pole. The tail node's dynamics change with the saturated switch and the rail loop of the output-stage work, so the fix belongs there, and the item stands in signoff/pending as trial_settling. The comparator decided within its offset: at tt it took code 36 as high with its filtered inputs 0.2 mV apart.
+
+## Link bench read a moving servo
+
+The link bench released reset 100 ns into its run and started the data at 1.4 us, while the servo settles in up to 13 us, and its load_step_ma read 10.95 to 11.24 mA against im_ma of 11.60 to 11.82 mA. The bench now starts, as the cal bench does, from the operating point of the reset state (CALEN high and code 32 at the pins from time zero), and KNOB reads the same at time zero and at the first trial at every corner. The servo then moves by -1.5 to 1.9 mV over the PRBS7 period (knob_drift_mv).
+
+With the servo settled, load_step_ma still read 11.17 mA at tt against 11.82 mA, so the servo was not the cause. The figure was the difference of the most common levels of the far-end waveform, and through a line with 1 dB of skin-effect loss at 1 GHz a step is still about 4% short one bit after an edge. bench/edges.tcl now reads the load step between the levels at the centre of the last bit of PRBS7's longest run of ones (7 bits) and of zeros (6 bits), where the line leaves about 1.7%, and a test checks it on a stream whose level creeps toward its target over each run. On the same tt waveform the new figure is 11.571 mA.
+
+At the centred load current the link bench gives load_step_ma 1.70%, 0.98%, 0.25% and 2.71% below im_ma at tt, ss_cold, ss_hot and ff_hot. At ff_hot the reset state leaves KNOB at the one state's balance, 25 mV from the data-averaged balance, because the followers carry 0.82 and 1.59 mA in the two states there. An operating point at code 39 gives 12.048 mA of load step at the data-averaged KNOB and 11.970 mA at the reset state's KNOB, so 0.65% of the 2.71% is the servo's offset, which it removes only after several microseconds of data. The rest is the line. The maximum time step stays at 10 ps, because scratch runs of the tt deck with 20 and 50 ps moved the worst fall by 2.0 and 4.4 ps, and the run takes 7 to 8 minutes at one corner. The miss stands in signoff/pending as load_step until the followers are balanced.
 
 ## Crossings
 
