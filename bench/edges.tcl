@@ -274,7 +274,10 @@ proc edges::main {arguments} {
     set settling [expr {int([dict get $settings settling])}]
 
     # Judge only the bits after the settling ones
-    set samples [edges::window [wave::read_wave [lindex $files 0]] [expr {$tstart + $settling * $tbit}]]
+    set all [wave::read_wave [lindex $files 0]]
+    set streamed [edges::window $all $tstart]
+    set bits [prbs::stream $settling]
+    set samples [edges::window $all [expr {$tstart + $settling * $tbit}]]
     lassign [edges::levels $samples] base top
     lassign [edges::transitions $samples $base $top] rises falls
     puts "${prefix}rise_ps = [format %.2f [expr {1e12 * [edges::worst $rises rising]}]]"
@@ -282,17 +285,13 @@ proc edges::main {arguments} {
     puts "${prefix}base_v = [format %.4f $base]"
     puts "${prefix}top_v = [format %.4f $top]"
     if {$load ne ""} {
-        lassign [edges::run_levels [edges::window [wave::read_wave [lindex $files 0]] $tstart] \
-            [prbs::stream $settling] $tbit $tstart $settling $base $top] zero one
+        lassign [edges::run_levels $streamed $bits $tbit $tstart $settling $base $top] zero one
         puts "${prefix}load_step_ma = [format %.3f [expr {1000.0 * abs($zero - $one) / $load}]]"
     }
     if {$errors} {
-        set all [wave::read_wave [lindex $files 0]]
-        set count [edges::bit_errors [edges::window $all $tstart] [prbs::stream $settling] \
-            $tbit $tstart $settling $base $top $inverted]
+        set count [edges::bit_errors $streamed $bits $tbit $tstart $settling $base $top $inverted]
         puts "${prefix}bit_errors = $count"
-        lassign [edges::pulse_widths [edges::window $all $tstart] [prbs::stream $settling] \
-            $tbit $tstart $settling $base $top] one zero
+        lassign [edges::pulse_widths $streamed $bits $tbit $tstart $settling $base $top] one zero
         puts "${prefix}one_width_ps = [format %.2f [expr {1e12 * $one}]]"
         puts "${prefix}zero_width_ps = [format %.2f [expr {1e12 * $zero}]]"
         puts "${prefix}dcd_ps = [format %.2f [expr {1e12 * abs($one - $zero)}]]"

@@ -82,6 +82,18 @@ write_file [file join $folder short_wave.txt] {"0.0 0.0" "1e-12 0.1"}
 set tbit 0.8e-9
 set settling 20
 set bits [prbs::stream $settling]
+
+# Sample a stream of RC steps every 20 ps from the zero level up to duration seconds
+proc stream_samples {steps duration} {
+    set lines {}
+    set stop [expr {int($duration / 20e-12)}]
+    for {set sample 0} {$sample <= $stop} {incr sample} {
+        set time [expr {$sample * 20e-12}]
+        lappend lines [format "%.6e %.9f" $time [rc_value $steps $time 0.8]]
+    }
+    return $lines
+}
+
 proc stream_wave {bits tbit flip {delay 0.0} {early 0.0}} {
     set steps {}
     set level 0
@@ -94,13 +106,7 @@ proc stream_wave {bits tbit flip {delay 0.0} {early 0.0}} {
         set shift [expr {$bit ? -$early / 2 : $early / 2}]
         lappend steps [list [expr {$index * $tbit + 1e-9 + $delay + $shift}] $target 60e-12]
     }
-    set lines {}
-    set stop [expr {int(([llength $bits] * $tbit + 2e-9 + $delay) / 20e-12)}]
-    for {set sample 0} {$sample <= $stop} {incr sample} {
-        set time [expr {$sample * 20e-12}]
-        lappend lines [format "%.6e %.9f" $time [rc_value $steps $time 0.8]]
-    }
-    return $lines
+    return [stream_samples $steps [expr {[llength $bits] * $tbit + 2e-9 + $delay}]]
 }
 write_file [file join $folder prbs_info.txt] [list "tbit $tbit" "tstart 1e-9" "settling $settling"]
 write_file [file join $folder prbs_clean.txt] [stream_wave $bits $tbit -1]
@@ -130,13 +136,7 @@ proc creeping_wave {bits tbit} {
         set target [expr {$bit ? 0.2 + $short : 0.8 - $short}]
         lappend steps [list [expr {$index * $tbit + 1e-9}] $target 60e-12]
     }
-    set lines {}
-    set stop [expr {int(([llength $bits] * $tbit + 2e-9) / 20e-12)}]
-    for {set sample 0} {$sample <= $stop} {incr sample} {
-        set time [expr {$sample * 20e-12}]
-        lappend lines [format "%.6e %.9f" $time [rc_value $steps $time 0.8]]
-    }
-    return $lines
+    return [stream_samples $steps [expr {[llength $bits] * $tbit + 2e-9}]]
 }
 write_file [file join $folder prbs_creeping.txt] [creeping_wave $bits $tbit]
 
