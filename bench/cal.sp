@@ -7,7 +7,7 @@ rasdrv calibration transient
 .include load.spice
 .include settings.spice
 
-.param vtt=0.82
+.param vtt=0.93
 
 * The clock starts just before release to keep the reset cheap.
 .param tclk=20n trelease=1u tstop={trelease+1.3u} wait=32
@@ -72,7 +72,7 @@ rcode0 code0_drv code0 1k
 
 .control
 save v(calen) v(clk) v(lock) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.tr) v(xdut.knob)
+save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.nf) v(xdut.knob) v(xdut.vpr)
 option temp=$&temp_cal
 tran 1n $&tstop
 
@@ -105,6 +105,30 @@ meas tran tailf_first find v(xdut.tailf) at=$&tfirst
 let sense_error_mv = 1000*(sdrn_first - tailf_first)
 print sense_error_mv
 
+* Rail movement over the last 10 ns before each decision
+* A failed measure keeps its old value, so each starts from a mark that no
+* waveform gives.
+let vpr_drift_mv = 0
+let trial = 0
+while trial < 6
+  let tdecide = tfirst + 4*trial*tclk
+  let tbefore = tdecide - 10n
+  let vpr_at = -1
+  let vpr_before = -1
+  meas tran vpr_at find v(xdut.vpr) at=$&tdecide
+  meas tran vpr_before find v(xdut.vpr) at=$&tbefore
+  if vpr_at < 0 or vpr_before < 0
+    echo "cal: VPR not read at trial $&trial"
+    let vpr_drift_mv = 1e6
+  end
+  let drift = 1000*abs(vpr_at - vpr_before)
+  if drift gt vpr_drift_mv
+    let vpr_drift_mv = drift
+  end
+  let trial = trial + 1
+end
+print vpr_drift_mv
+
 * Servo output at time zero and at the first decision
 * The two agree when the run started from a real operating point of the
 * reset state, and not from a transient that ngspice ran in its place.
@@ -115,9 +139,12 @@ let knob_first_v = knob_first
 print knob_start_v
 print knob_first_v
 
-* Read TR as a check that the operating-point deck drew the same mismatch
-meas tran tr_end find v(xdut.tr) at=$&tcode
-let tr_mv = 1000*tr_end
-print tr_mv
+* Read NF at time zero as a check that the operating-point deck drew the same mismatch
+* NF comes from its bias cell alone, so both decks' operating points give the
+* same value. Later in the run the cell still drifts at -40 C, and TR follows the
+* rail through the replica diode's copy switch.
+meas tran nf_start find v(xdut.nf) at=0
+let nf_mv = 1000*nf_start
+print nf_mv
 .endc
 .end

@@ -48,8 +48,8 @@ copy_into $::env(SIGNOFF_HEADER) [file join $folder header.spice]
 copy_into $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 copy_into [file join $root bench load.spice] [file join $folder load.spice]
 copy_into [file join $root bench cal.sp] [file join $folder cal.sp]
-if {$mode in {s22 stability}} {
-    copy_into [file join $root bench $mode.sp] [file join $folder $mode.sp]
+if {$mode eq "stability"} {
+    copy_into [file join $root bench stability.sp] [file join $folder stability.sp]
 }
 
 # Read the core's subcircuit from the netlist, continuation lines joined
@@ -93,16 +93,33 @@ proc finger_sum {lines variable gate first second} {
     return [join $sum "\n"]
 }
 
-# Copy the operating-point deck, rewritten for an extracted core
-set lines [core_lines $::env(SIGNOFF_NETLIST)]
-if {[llength $lines] == 0} {
-    fail "no core subcircuit in $::env(SIGNOFF_NETLIST)"
+# Name the one merged device with this gate between two nets
+proc device_name {lines gate first second} {
+    set found {}
+    foreach line $lines {
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s} $line -> name drain device_gate source]} {
+            continue
+        }
+        if {$device_gate eq $gate && [lsort [list $drain $source]] eq [lsort [list $first $second]]} {
+            lappend found [string tolower $name]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "[llength $found] devices of gate $gate between $first and $second in the extracted core"
+    }
+    return [lindex $found 0]
 }
-set handle [open [file join $root bench cal_op.sp] r]
-set deck [read $handle]
-close $handle
-if {[lsearch -regexp $lines {^xout\s}] < 0} {
-    puts "cal: extracted core, [llength $lines] lines"
+
+# Rewrite a deck's core nodes and devices for an extracted core
+# Magic flattens the core, so an internal node xout.tail becomes xout_tail and
+# each device is one merged instance named by its terminals.
+proc adapt {deck lines name} {
+    set devices {
+        xout.xsw_out GP OUT xout_tail
+        xout.xsw_dum GN xout_dummy xout_tail
+        xrep.xmf xrep_rg VDD OUT
+        xrep.xknob KNOB xrep_rn xrep_ks
+    }
     set rewritten {}
     set sums 0
     foreach line [split $deck "\n"] {
@@ -110,22 +127,51 @@ if {[lsearch -regexp $lines {^xout\s}] < 0} {
             set line [finger_sum $lines tail_a TB xout_tail VSS]
             incr sums
         } elseif {[string match "    let follower_\$state = @m.*" $line]} {
-            set line [finger_sum $lines {follower_$state} xrep_rn VDD OUT]
+            set line [finger_sum $lines {follower_$state} xrep_rg VDD OUT]
             incr sums
+        }
+        foreach {path gate first second} $devices {
+            set schematic "@m.xdut.xcore.$path."
+            if {[string first $schematic $line] >= 0} {
+                set line [string map [list $schematic "@m.xdut.xcore.[device_name $lines $gate $first $second]."] $line]
+            }
         }
         lappend rewritten [regsub -all {v\(xdut\.xcore\.(\w+)\.(\w+)\)} $line {v(xdut.xcore.\1_\2)}]
     }
     set deck [join $rewritten "\n"]
-    if {$sums != 2} {
+    if {$name eq "cal_op.sp" && $sums != 2} {
         fail "cal_op.sp has $sums of its two device sums"
     }
     if {[regexp {xdut\.xcore\.(xout|xrep)\.\w+} $deck found]} {
-        fail "cal_op.sp still names $found after the rewrite"
+        fail "$name still names $found after the rewrite"
     }
+    return $deck
 }
-set handle [open [file join $folder cal_op.sp] w]
-puts -nonewline $handle $deck
-close $handle
+
+# Copy the operating-point and small-signal decks, rewritten for an extracted core
+set lines [core_lines $::env(SIGNOFF_NETLIST)]
+if {[llength $lines] == 0} {
+    fail "no core subcircuit in $::env(SIGNOFF_NETLIST)"
+}
+set extracted [expr {[lsearch -regexp $lines {^xout\s}] < 0}]
+if {$extracted} {
+    puts "cal: extracted core, [llength $lines] lines"
+}
+set decks [list cal_op.sp]
+if {$mode eq "s22"} {
+    lappend decks s22.sp
+}
+foreach name $decks {
+    set handle [open [file join $root bench $name] r]
+    set deck [read $handle]
+    close $handle
+    if {$extracted} {
+        set deck [adapt $deck $lines $name]
+    }
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $deck
+    close $handle
+}
 
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa"
@@ -197,14 +243,14 @@ foreach leg $legs {
         set static [run_deck $folder cal_op.sp ${name}_op.log]
 
         # Check that both decks drew the same mismatch
-        set first [figures::one $pairs tr_mv]
-        set second [figures::one $static tr_mv]
+        set first [figures::one $pairs nf_mv]
+        set second [figures::one $static nf_mv]
         if {abs($first - $second) > 0.5} {
-            fail "leg $name: TR reads $first mV in the transient and $second mV in the operating point"
+            fail "leg $name: NF reads $first mV in the transient and $second mV in the operating point"
         }
         set merged {}
         foreach {key value} $pairs {
-            if {$key ne "tr_mv"} {
+            if {$key ne "nf_mv"} {
                 lappend merged $key $value
             }
         }
@@ -221,7 +267,7 @@ proc report {name value} {
 if {[catch {
     if {$mode eq "cal"} {
         set pairs [dict get $results cal]
-        foreach name {lock_cycles code knob_start_v knob_first_v sense_error_mv tr_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
+        foreach name {lock_cycles code knob_start_v knob_first_v sense_error_mv vpr_drift_mv nf_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
             report $name [figures::one $pairs $name]
         }
         set code_din_one [figures::one [dict get $results din_one] code]

@@ -8,12 +8,12 @@ rasdrv static load step at the code found
 .include load.spice
 .include settings.spice
 
-.param vtt=0.82
+.param vtt=0.93
 
 .csparam supply={vdd}
 .csparam resistor={rref}
-* RREF carries 0.911 of the sense unit's current by design (xmir_out in the dac)
-.csparam rref_share=0.911
+* RREF carries the sense unit's current (xmir_out in the dac)
+.csparam rref_share=1
 
 * Supplies and board rails
 vdd vdd 0 {vdd}
@@ -114,11 +114,11 @@ print ratio_error_pct
 alter vcalen dc = 0
 alter rfknob = 1m
 
-* Read TR as the check against the transient
+* Read NF as the check against the transient
 destroy all
 op
-let tr_mv = 1000*v(xdut.tr)
-print tr_mv
+let nf_mv = 1000*v(xdut.nf)
+print nf_mv
 
 * Measure at each temperature that settings.spice lists
 while index < measure

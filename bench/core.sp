@@ -2,26 +2,30 @@ core edge at the far-end termination
 .include ../spice/core.spice
 .include load.spice
 
-.param vdd=1.8 vtt=0.82 rref=600
+.param vdd=1.8 vtt=0.93 rref=600
 .param tbit=800p tedge=60p
 
 * Pattern of two idle zeros, then five ones, five zeros, five ones and five zeros
 .param tone1={2*tbit} tzero1={7*tbit} tone2={12*tbit} tzero2={17*tbit} tstop={22*tbit}
 
 * Predriver levels at GP and GN
-* The predriver block bench gives a high level within 10 mV of VDD and a low
-* level of 0.20 to 0.29 V at tt and ss, 0.41 V at ff_hot. The low level is
-* 0.41 V at every corner, because a higher low level slows the output edge
-* (about 2 ps per 0.1 V).
-.param vhigh={vdd} vlow=0.41
+* The last predriver stage swings from VPR down by about 0.52 V. The bench
+* sets VPR so that the one state's tail node sits at VRAIL, as the rail loop does.
+.param vrail=0.10 swing=0.52 vpr0=0.95
+
+* First-stage levels at S1P and S1N
+* The first stage is CMOS and swings rail to rail, and its speed-up capacitors
+* move GP and GN with it, so S1N and GP cross together.
+.param s1high={vdd} s1low=0 tlead=0
 
 * Sense current that calibration sets
-* The DAC's RREF leg carries 0.911 of the sense current and holds RREF at VREF (0.9 V).
-.param isense={0.9/(0.911*rref)}
+* The DAC's RREF leg carries the sense current and holds RREF at VREF (0.9 V).
+.param isense={0.9/rref}
 
 .csparam supply={vdd}
-.csparam vhigh={vhigh}
-.csparam vlow={vlow}
+.csparam vrail={vrail}
+.csparam swing={swing}
+.csparam vpr0={vpr0}
 .csparam isense={isense}
 .csparam tbit={tbit}
 .csparam tone1={tone1}
@@ -37,30 +41,41 @@ vterm vttboard 0 {vtt}
 
 * Switch gates through the predriver loads
 * The operating points take the DC values, and the transient starts from the zero state.
-vgp gpsource 0 dc {vlow} pwl(0 {vlow} {tone1} {vlow} {tone1+tedge} {vhigh} {tzero1} {vhigh} {tzero1+tedge} {vlow}
-+ {tone2} {vlow} {tone2+tedge} {vhigh} {tzero2} {vhigh} {tzero2+tedge} {vlow})
-vgn gnsource 0 dc {vhigh} pwl(0 {vhigh} {tone1} {vhigh} {tone1+tedge} {vlow} {tzero1} {vlow} {tzero1+tedge} {vhigh}
-+ {tone2} {vhigh} {tone2+tedge} {vlow} {tzero2} {vlow} {tzero2+tedge} {vhigh})
-rgp gpsource gp 80
-rgn gnsource gn 80
+vvpr vpr 0 {vpr0}
+vdata data 0 dc 0 pwl(0 0 {tone1} 0 {tone1+tedge} 1 {tzero1} 1 {tzero1+tedge} 0
++ {tone2} 0 {tone2+tedge} 1 {tzero2} 1 {tzero2+tedge} 0)
+vlead lead 0 dc 0 pwl(0 0 {tone1-tlead} 0 {tone1-tlead+tedge} 1 {tzero1-tlead} 1 {tzero1-tlead+tedge} 0
++ {tone2-tlead} 0 {tone2-tlead+tedge} 1 {tzero2-tlead} 1 {tzero2-tlead+tedge} 0)
+bgp gpsource 0 v = v(vpr) - {swing}*(1 - v(data))
+bgn gnsource 0 v = v(vpr) - {swing}*v(data)
+rgp gpsource gp 40
+rgn gnsource gn 40
+bs1n s1nsource 0 v = {s1high} - ({s1high} - {s1low})*v(lead)
+bs1p s1psource 0 v = {s1low} + ({s1high} - {s1low})*v(lead)
+rs1n s1nsource s1n 100
+rs1p s1psource s1p 100
 
 * Tail bias from a diode-connected tail unit
 itb 0 tb dc 1.5m
-xtbdiode tb tb 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9
+xtbdiode tb tb 0 0 sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=16 ad=69.6 as=78.3 pd=484.6 ps=545.2
 
 * Replica tail current from a copy of one Rrep segment
 * The DAC takes TR from its reference resistor, the same device as Rrep, so
-* the replica swing stays near 0.6 V at every resistor corner. The bench
-* copies that with 2.25 times the current of one segment at 0.15 V, which puts
-* 0.6 V across Rrep (4/9 of a segment) through the quarter-unit TR diode.
+* the replica swing holds at every resistor corner. A quarter of the replica
+* current, 0.66 V across Rrep (4/9 of a segment), is 2.475 times the current
+* of one segment at 0.15 V.
 vseg segtop 0 0.15
 xseg segtop segbottom 0 sky130_fd_pr__res_high_po_1p41 l=2.3
 vsegsense segbottom 0 0
-ftr 0 tr vsegsense 2.25
+ftr 0 tr vsegsense 2.475
 
-* Follower sink bias
-inb 0 nb 125u
-xnbdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+* Follower sink bias rising with absolute temperature, 1.2 mA at 27 C for eight sinks
+bnf 0 nf i = 150u*(temper + 273.15)/300.15
+xnfdiode nf nf 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+
+* P-well bias currents
+ipwell 0 pwell 10u
+ipwellr 0 pwellr 1.25u
 
 * Sense cascode held by an ideal amplifier
 vsense sense 0 {vdd}
@@ -69,7 +84,7 @@ ecas casg 0 tailf sdrn 1000
 * Servo output
 vknob knob 0 {vdd/2}
 
-xdut gp gn out vtt tb tailf tr nb knob casg sdrn sense outf srf vdd 0 core
+xdut gp gn s1p s1n vpr out vtt tb tailf tr nf pwell pwellr knob casg sdrn sense outf srf vdd 0 core
 
 * Pad, bond wire, line and far-end termination
 cpout out 0 0.15p
@@ -84,6 +99,7 @@ let solved = 0
 let round = 0
 let step = 0
 let itail = 1.5m
+let vpr_v = vpr0
 let sense_a = 0
 let knob_low = 0
 let knob_high = 0
@@ -105,11 +121,12 @@ while round < 3
   echo "core: bias round $&round"
 
   * Scale the TB current until the sense unit carries isense in the one state
-  alter vgp dc = $&vhigh
-  alter vgn dc = $&vlow
+  alter vdata dc = 1
+  alter vlead dc = 1
   let step = 0
   while step < 4
     alter itb dc = $&itail
+    alter vvpr dc = $&vpr_v
     destroy all
     op
     let solved = 0
@@ -117,6 +134,7 @@ while round < 3
     if solved > 0
       let sense_a = -i(vsense)
       let itail = itail*isense/sense_a
+      let vpr_v = vpr_v + vrail - v(tailf)
     else
       echo "core: operating point failed in the tail trim"
       let ok = 0
@@ -124,6 +142,7 @@ while round < 3
     let step = step + 1
   end
   alter itb dc = $&itail
+  alter vvpr dc = $&vpr_v
 
   * Search KNOB for zero mean of OUTF - SRF over both static states
   let knob_low = 0
@@ -134,13 +153,8 @@ while round < 3
     alter vknob dc = $&knob_try
     let error_sum = 0
     foreach state 0 1
-      if $state = 0
-        alter vgp dc = $&vlow
-        alter vgn dc = $&vhigh
-      else
-        alter vgp dc = $&vhigh
-        alter vgn dc = $&vlow
-      end
+      alter vdata dc = $state
+      alter vlead dc = $state
       destroy all
       op
       let solved = 0
@@ -168,13 +182,8 @@ end
 
 * Read both static states at the balance
 foreach state 0 1
-  if $state = 0
-    alter vgp dc = $&vlow
-    alter vgn dc = $&vhigh
-  else
-    alter vgp dc = $&vhigh
-    alter vgn dc = $&vlow
-  end
+  alter vdata dc = $state
+  alter vlead dc = $state
   destroy all
   op
   let solved = 0
@@ -201,7 +210,7 @@ let load_ma = 1000*(term_0 - term_1)
 let balance_mv = 500*(balance_0 + balance_1)
 let far_zero_v = far_0
 let far_one_v = far_1
-print knob_v tb_ma sense_ma load_ma balance_mv far_zero_v far_one_v
+print knob_v vpr_v tb_ma sense_ma load_ma balance_mv far_zero_v far_one_v
 
 * Stop on a railed servo or an untrimmed tail
 if abs(balance_mv) gt 1

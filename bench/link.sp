@@ -3,7 +3,7 @@ rasdrv link: reset, calibration, PRBS7 into the line
 .include load.spice
 .include prbs7.spice
 
-.param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
+.param vdd=1.8 vtt=0.93 rref=600 bitrate=1.25e9
 
 * The run starts settled in the reset state, so reset can be short. The data
 * starts after lock (57 cycles).

@@ -7,7 +7,7 @@ rasdrv output match at the package node
 .include load.spice
 .include settings.spice
 
-.param vtt=0.82 rterm=51
+.param vtt=0.93 rterm=51
 .csparam supply={vdd}
 .csparam rterm={rterm}
 
@@ -53,6 +53,15 @@ cpout out 0 0.15p
 xbw out pkg bondwire
 rline pkg far 1
 rfar far vttboard 50
+
+* Vertical NPN of the main follower's source, p-well and deep n-well
+* A kit NPN with the follower's source area sees the follower's base-emitter
+* voltage through ideal copies, so it shows the collector current into VDD
+* without loading the circuit.
+ebase npnbase 0 xdut.pwell 0 1
+eemitter npnemitter 0 out 0 1
+vnpn vdd npncollector 0
+xnpn npncollector npnbase npnemitter 0 sky130_fd_pr__npn_05v5_W1p00L1p00 mult=38
 
 * Inject the test current at the package node
 iport 0 pkg dc 0 ac 1
@@ -171,17 +180,34 @@ foreach run code low high
     let solved = 0
     let solved = v(vdd)
     if solved > 0
-      let rn_{$prefix}{$state} = v(xdut.xcore.xrep_rn)
-      let out_{$prefix}{$state} = v(out)
-      let tail_{$prefix}{$state} = v(xdut.xcore.xout_tail)
-      print rn_{$prefix}{$state}
-      print out_{$prefix}{$state}
-      print tail_{$prefix}{$state}
+      let out_{$prefix}{$state}_v = v(out)
+      let gate_margin_{$prefix}{$state}_mv = 1000*(v(vdd) - v(xdut.xcore.xrep.rn))
+      let follower_{$prefix}{$state}_vgs_v = v(xdut.xcore.xrep.rn) - v(out)
+      let tail_{$prefix}{$state}_v = v(xdut.xcore.xout.tail)
+      let vpr_{$prefix}{$state}_v = v(xdut.vpr)
+      let switch_vds = abs(@m.xdut.xcore.xout.xsw_out.msky130_fd_pr__nfet_01v8[vds])
+      let switch_vdsat = @m.xdut.xcore.xout.xsw_out.msky130_fd_pr__nfet_01v8[vdsat]
+      if $differs = 0
+        let switch_{$prefix}{$state}_vds_v = switch_vds
+        let switch_{$prefix}{$state}_vdsat_v = switch_vdsat
+      else
+        let switch_{$prefix}{$state}_vds_v = abs(@m.xdut.xcore.xout.xsw_dum.msky130_fd_pr__nfet_01v8[vds])
+        let switch_{$prefix}{$state}_vdsat_v = @m.xdut.xcore.xout.xsw_dum.msky130_fd_pr__nfet_01v8[vdsat]
+      end
+      let follower_{$prefix}{$state}_ma = 1000*abs(@m.xdut.xcore.xrep.xmf.msky130_fd_pr__nfet_01v8[id])
+      let follower_{$prefix}{$state}_inv_gm = 1/@m.xdut.xcore.xrep.xmf.msky130_fd_pr__nfet_01v8[gm]
+      let pwell_{$prefix}{$state}_v = v(xdut.pwell) - v(out)
+      let junction_{$prefix}{$state}_ua = 1e6*(@m.xdut.xcore.xrep.xmf.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xcore.xrep.xmf.msky130_fd_pr__nfet_01v8[ibd])
+      let npn_{$prefix}{$state}_ua = 1e6*i(vnpn)
+      let knob_{$prefix}{$state}_ma = 1000*abs(@m.xdut.xcore.xrep.xknob.msky130_fd_pr__nfet_01v8[id])
+      print out_{$prefix}{$state}_v tail_{$prefix}{$state}_v vpr_{$prefix}{$state}_v
+      print switch_{$prefix}{$state}_vds_v switch_{$prefix}{$state}_vdsat_v
+      print follower_{$prefix}{$state}_ma follower_{$prefix}{$state}_inv_gm follower_{$prefix}{$state}_vgs_v gate_margin_{$prefix}{$state}_mv
+      print pwell_{$prefix}{$state}_v junction_{$prefix}{$state}_ua npn_{$prefix}{$state}_ua knob_{$prefix}{$state}_ma
     else
       echo "s22: operating point failed in the $state state"
       let ok = 0
     end
-
     * Remove the termination from the port impedance
     if ok > 0
       destroy all

@@ -7,7 +7,7 @@ rasdrv loop stability
 .include load.spice
 .include settings.spice
 
-.param vtt=0.82
+.param vtt=0.93
 .csparam supply={vdd}
 
 * Supplies and board rails
@@ -39,12 +39,13 @@ vcode0 code0 0 0
 vcalen calen 0 {vdd}
 
 * Top-level wiring, each op-amp output driving its gate through a Tian probe
-xpre din calen gp gn nb vdd 0 predriver
-xcore gp gn out vtt tb tailf tr nb knob casg sdrn sense outf srf vdd 0 core
+xpre din calen pg gp gn s1p s1n vpr nb vdd 0 predriver
+xcore gp gn s1p s1n vpr out vtt tb tailf tr nf pwell pwellr knob casg sdrn sense outf srf vdd 0 core
 xservo srf outf drive_knob nb vdd 0 opamp
 xrefamp refp refn drive_refg nboot vdd 0 opamp
-xcasamp tailf sdrn drive_casg nb vdd 0 opamp ccw=56
-xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb tr nb nboot vdd 0 dac
+xcasamp vrail sdrn drive_casg nb vdd 0 opamp ccw=56
+xrailamp tailf vrail drive_pg nb vdd 0 opamp ccw=150
+xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb tr nb nboot nf vrail pwell pwellr vpr vdd 0 dac
 xcmp clk rref vref cmp vdd 0 strongarm
 
 * Tian probes
@@ -54,6 +55,8 @@ vprobe_refg refg drive_refg dc 0 ac 0
 iprobe_refg 0 drive_refg dc 0 ac 0
 vprobe_casg casg drive_casg dc 0 ac 0
 iprobe_casg 0 drive_casg dc 0 ac 0
+vprobe_pg pg drive_pg dc 0 ac 0
+iprobe_pg 0 drive_pg dc 0 ac 0
 
 * Pad, bond wire, line and far-end termination
 cpout out 0 0.15p
@@ -62,8 +65,8 @@ xline pkg far line
 rfar far vttboard 50
 
 .control
-save rref vref knob drive_knob refg drive_refg casg drive_casg
-save vprobe_knob#branch vprobe_refg#branch vprobe_casg#branch
+save rref vref knob drive_knob refg drive_refg casg drive_casg pg drive_pg
+save vprobe_knob#branch vprobe_refg#branch vprobe_casg#branch vprobe_pg#branch
 
 * Apply the code that the calibration transient found
 let code = code_found
@@ -75,9 +78,9 @@ end
 print code
 
 * Loops, their gates and the CALEN level that makes each one work
-set loops = ( cascode servo reference )
-set nets = ( casg knob refg )
-set calibrating = ( 1 0 0 )
+set loops = ( cascode servo reference rail )
+set nets = ( casg knob refg pg )
+set calibrating = ( 1 0 0 0 )
 
 * Worst figures and how many went into each
 let servo_pm = 1e6
@@ -91,7 +94,7 @@ let loops_count = 0
 let level = 0
 foreach state zero one
   alter vdin dc = $&level
-  foreach index 1 2 3
+  foreach index 1 2 3 4
     set net = $nets[$index]
     let enable = $calibrating[$index]*supply
     alter vcalen dc = $&enable
@@ -186,10 +189,10 @@ if servo_count = 2
 else
   echo "servo loop not measured in both states"
 end
-if loops_count = 4
+if loops_count = 6
   echo "loops_pm_deg = $&loops_pm"
 else
-  echo "reference and cascode loops not measured in both states"
+  echo "reference, cascode and rail loops not measured in both states"
 end
 .endc
 .end

@@ -2,7 +2,7 @@ rasdrv startup: supply ramp with the clock held
 .include ../spice/rasdrv.spice
 .include load.spice
 
-.param vdd=1.8 vtt=0.82 rref=600 bitrate=1.25e9
+.param vdd=1.8 vtt=0.93 rref=600 bitrate=1.25e9
 .param tramp=10u tstop=40u
 .csparam tramp={tramp}
 .csparam tstop={tstop}
@@ -47,7 +47,7 @@ xline pkg far line
 rfar far vttboard 50
 
 .control
-save v(xdut.tb) v(xdut.nb) v(xdut.knob) v(out)
+save v(xdut.tb) v(xdut.nb) v(xdut.nf) v(xdut.vpr) v(xdut.knob) v(out)
 tran 20n $&tstop
 
 * Find the last exit from each node's band after the ramp
@@ -58,7 +58,7 @@ let last = samples - 1
 let tcheck = tstop - 10u
 let latest = tramp
 let unsettled = 0
-foreach node xdut.tb xdut.nb xdut.knob out
+foreach node xdut.tb xdut.nb xdut.nf xdut.vpr xdut.knob out
   let wave = v($node)
   let final = wave[last]
   let band = abs(final)/100

@@ -288,6 +288,13 @@ proc link {first second end} {
     rect metal1 [expr {[lindex $a 0] - 6}] [expr {[lindex $a 1] - 6}] [expr {[lindex $b 2] + 6}] [expr {[lindex $a 3] + 6}]
 }
 
+# Link a numbered resistor chain, bottom and top ends in turn
+proc chain {prefix count} {
+    for {set n 1} {$n < $count} {incr n} {
+        link $prefix$n $prefix[expr {$n + 1}] [expr {$n % 2 ? "bottom" : "top"}]
+    }
+}
+
 proc terminal {instance end row net} {
     set p [pad_at $instance $end]
     lassign $p x1 y1 x2 y2
@@ -488,7 +495,7 @@ set cap_right 0
 set y 0
 foreach {instance size top bottom} {
     xcf1 16 TAILF VSS xcf2 16 TAILF VSS xcf3 16 TAILF VSS xcf4 16 TAILF VSS
-    xco 24 OUTF VSS xcs 8.5 SRF VSS xcff 7 RN GN xcbal 7 VDD GP
+    xco 24 OUTF VSS xcs 8.5 SRF VSS xcff 10 RN S1N xcbal 10 VDD S1P
 } {
     set y [expr {[capacitor $instance 0 $y $size $size $top $bottom] + [units 2.0]}]
 }
@@ -496,12 +503,13 @@ foreach {instance size top bottom} {
 # Trunks
 trunks [expr {$cap_right + [units 3.0]}] {
     VSS 3.0 VDD 3.0 VTT 2.0 OUT 3.0 DUMMY 2.0 TAIL 2.0 RN 1.0 GP 1.5 GN 1.5
-    TB 0.8 TR 0.8 RTAIL 1.0 NB 0.8 KNOB 0.8 KS 0.8 CASG 0.8 SDRN 0.8 SENSE 0.8
-    TAILF 0.8 OUTF 0.8 SRF 0.8 SR 0.8
+    S1P 0.8 S1N 0.8 VPR 0.8 TB 0.8 TR 0.8 RDRN 0.8 RTAIL 1.0 NF 0.8 KNOB 0.8
+    KS 0.8 CASG 0.8 SDRN 0.8 SENSE 0.8 TAILF 0.8 OUTF 0.8 SRF 0.8 SR 0.8
+    RG 0.8 RGR 0.8 PWELL 0.8 PWELLR 0.8
 }
 
 # Tail row, common centroid: dummies at the ends, sense and replica units at the centre
-set unit {w 30 l 0.5 nf 8 guard 1 viagl 100 viagr 100}
+set unit {w 30 l 0.5 nf 16 guard 1 viagl 100 viagr 100}
 set nfet sky130_fd_pr__nfet_01v8
 set tail_row {}
 set tail_nets {}
@@ -513,8 +521,8 @@ foreach n {1 2 3 4} {
 }
 lappend tail_row [list xsense $nfet $unit] [list xrtail $nfet $unit]
 lappend tail_nets {xsense VSS SDRN TB VSS} {xrtail VSS RTAIL TR VSS}
-lappend tail_row [list xrdiode $nfet {w 30 l 0.5 nf 2 guard 1 viagl 100 viagr 100}]
-lappend tail_nets {xrdiode VSS TR TR VSS}
+lappend tail_row [list xrdiode $nfet {w 30 l 0.5 nf 4 guard 1 viagl 100 viagr 100}]
+lappend tail_nets {xrdiode VSS RDRN TR VSS}
 foreach n {5 6 7 8} {
     lappend tail_row [list xtail$n $nfet $unit]
     lappend tail_nets [list xtail$n VSS TAIL TB VSS]
@@ -522,35 +530,36 @@ foreach n {5 6 7 8} {
 lappend tail_row [list xtail_dummy2 $nfet $unit]
 lappend tail_nets {xtail_dummy2 VSS VSS VSS VSS}
 set y [mos_row tail 0 $tail_row {} {
-    VSS 1.5 TAIL 1.5 SDRN 0.8 VSS 1.5 TAIL 1.5 RTAIL 0.8 VSS 1.5 TAIL 1.5 TR 0.8
+    VSS 1.5 TAIL 1.5 SDRN 0.8 VSS 1.5 TAIL 1.5 RTAIL 0.8 VSS 1.5 TAIL 1.5 RDRN 0.8
 } {TB 0.8 TR 0.8 VSS 0.8}]
 foreach spec $tail_nets {
     wire_mos {*}[linsert $spec 1 tail]
 }
 
-# Switch row, replica switches between the main switch pieces
-set piece {w 10 l 0.15 nf 8 guard 1 viagl 100 viagr 100}
-set finger {w 10 l 0.15 nf 1 guard 1 viagl 100 viagr 100}
+# Switch row, replica switches between the main switch pieces and the replica copy at the centre
+set piece {w 10 l 0.18 nf 24 guard 1 viagl 100 viagr 100}
+set quarter {w 10 l 0.18 nf 6 guard 1 viagl 100 viagr 100}
 set switch_row {}
 set switch_nets {}
-foreach {kind n} {O 1 D 1 A 1 B 1 O 2 D 2 A 2 B 2 B 3 A 3 D 3 O 3 B 4 A 4 D 4 O 4} {
+foreach {kind n} {O 1 D 1 A 1 B 1 O 2 D 2 A 2 B 2 C {} B 3 A 3 D 3 O 3 B 4 A 4 D 4 O 4} {
     switch $kind {
         O {set spec [list xsw_out$n $nfet $piece]; set nets [list xsw_out$n TAIL OUT GP VSS]}
         D {set spec [list xsw_dum$n $nfet $piece]; set nets [list xsw_dum$n TAIL DUMMY GN VSS]}
-        A {set spec [list xrsw_a$n $nfet $finger]; set nets [list xrsw_a$n RTAIL RN GP VSS]}
-        B {set spec [list xrsw_b$n $nfet $finger]; set nets [list xrsw_b$n RTAIL VDD GN VSS]}
+        A {set spec [list xrsw_a$n $nfet $quarter]; set nets [list xrsw_a$n RTAIL RN GP VSS]}
+        B {set spec [list xrsw_b$n $nfet $quarter]; set nets [list xrsw_b$n RTAIL VDD GN VSS]}
+        C {set spec [list xrcopy $nfet $quarter]; set nets [list xrcopy RDRN TR VPR VSS]}
     }
     lappend switch_row $spec
     lappend switch_nets $nets
 }
-set y [mos_row switch [expr {$y + [units 1.0]}] $switch_row {GP 0.8 GN 0.8} {
-    TAIL 1.5 OUT 1.5 RTAIL 0.6 DUMMY 1.5 RN 0.6 VDD 0.6
-} {GP 0.8 GN 0.8 VSS 0.8}]
+set y [mos_row switch [expr {$y + [units 1.0]}] $switch_row {GP 0.8 GN 0.8 VPR 0.6} {
+    TAIL 1.5 OUT 1.5 RTAIL 0.6 DUMMY 1.5 RN 0.6 VDD 0.6 TR 0.4 RDRN 0.4
+} {GP 0.8 GN 0.8 VPR 0.6 VSS 0.8}]
 foreach spec $switch_nets {
     wire_mos {*}[linsert $spec 1 switch]
 }
 
-# Short resistors: dummy legs at the ends, Rrep chains between, degeneration
+# Short resistors: dummy legs at the ends, Rrep chains between, degeneration and follower gates
 set high_po sky130_fd_pr__res_high_po
 set resistors {}
 foreach n {1 2 3} {
@@ -561,12 +570,18 @@ foreach chain {1 2 3 4 5 6 7 8 9} {
         lappend resistors [list xrrep$chain$segment ${high_po}_1p41 {w 1.41 l 2.3 guard 0}]
     }
 }
-foreach n {4 5 6} {
+foreach n {4 5 6 7} {
     lappend resistors [list xrd$n ${high_po}_5p73 {w 5.73 l 3.05 guard 0}]
 }
 lappend resistors [list xrdeg ${high_po}_5p73 {w 5.73 l 1.45 guard 0} 2.0]
-set y [resistor_row short [expr {$y + [units 1.0]}] $resistors {DUMMY 1.0 VSS 0.8} {VDD 1.0 RN 0.8 VTT 1.0 KS 0.6}]
-foreach n {1 2 3 4 5 6} {
+lappend resistors [list xrgf ${high_po}_5p73 {w 5.73 l 5.85 guard 0} 2.0]
+foreach n {1 2 3} {
+    lappend resistors [list xrgr$n ${high_po}_1p41 {w 1.41 l 3.45 guard 0} [expr {$n == 1 ? 2.0 : ""}]]
+}
+set y [resistor_row short [expr {$y + [units 1.0]}] $resistors {DUMMY 1.0 VSS 0.8 RG 0.6 RGR 0.6} {
+    VDD 1.0 RN 0.8 VTT 1.0 KS 0.6
+}]
+foreach n {1 2 3 4 5 6 7} {
     terminal xrd$n top short VTT
     terminal xrd$n bottom short DUMMY
 }
@@ -579,20 +594,25 @@ foreach chain {1 2 3 4 5 6 7 8 9} {
 }
 terminal xrdeg top short KS
 terminal xrdeg bottom short VSS
+terminal xrgf top short RN
+terminal xrgf bottom short RG
+terminal xrgr1 top short RN
+chain xrgr 3
+terminal xrgr3 bottom short RGR
 
 # Follower row: knob and cascode, then each follower in its own deep n-well
 set y [mos_row follower [expr {$y + [units 3.0]}] [list \
     [list xknob $nfet {w 10 l 0.6 nf 8 guard 1 viagl 100 viagr 100}] \
-    [list xcas $nfet {w 10 l 0.15 nf 6 guard 1 viagl 100 viagr 100}] \
+    [list xcas $nfet {w 10 l 0.18 nf 12 guard 1 viagl 100 viagr 100}] \
     [list xmf $nfet {w 10 l 0.15 nf 24 guard 1 viagl 100 viagr 100} 7.0] \
     [list xmrf $nfet {w 10 l 0.15 nf 3 guard 1 viagl 100 viagr 100} 9.0] \
-] {RN 0.8 CASG 0.6} {
-    VDD 0.8 OUT 1.2 SR 0.6 RN 0.6 KS 0.6 SENSE 0.6 SDRN 0.6
-} {RN 0.8 KNOB 0.6 CASG 0.6 VSS 0.8}]
+] {RG 0.8 RGR 0.6 CASG 0.6} {
+    VDD 0.8 OUT 1.2 SR 0.6 RN 0.6 KS 0.6 SENSE 0.6 SDRN 0.6 PWELL 0.6 PWELLR 0.6
+} {RG 0.8 RGR 0.6 KNOB 0.6 CASG 0.6 VSS 0.8}]
 wire_mos xknob follower KS RN KNOB VSS
 wire_mos xcas follower SDRN SENSE CASG VSS
-wire_mos xmf follower VDD OUT RN OUT
-wire_mos xmrf follower VDD SR RN SR
+wire_mos xmf follower VDD OUT RG PWELL
+wire_mos xmrf follower VDD SR RGR PWELLR
 isolate xmf follower VDD
 isolate xmrf follower VDD
 
@@ -604,13 +624,13 @@ foreach n {1 2 3 4 r 5 6 7 8} {
 }
 set y [mos_row sink [expr {$y + [units 3.0]}] $sinks {} {
     VSS 1.2 OUT 1.2 SR 0.6 VSS 1.2 OUT 1.2
-} {NB 0.6}]
+} {NF 0.6}]
 foreach n {1 2 3 4 5 6 7 8} {
-    wire_mos xsk$n sink VSS OUT NB VSS
+    wire_mos xsk$n sink VSS OUT NF VSS
 }
-wire_mos xskr sink VSS SR NB VSS
+wire_mos xskr sink VSS SR NF VSS
 
-# Long resistors: the OUT and SR dividers and the tail filter
+# Long resistors: the OUT and SR dividers, the p-well bias and the tail filter
 set resistors {}
 foreach n {1 2 3} {
     lappend resistors [list xro$n ${high_po}_0p35 {w 0.35 l 35.4 guard 0}]
@@ -618,24 +638,33 @@ foreach n {1 2 3} {
 for {set n 1} {$n <= 24} {incr n} {
     lappend resistors [list xrs$n ${high_po}_0p35 {w 0.35 l 35.4 guard 0} [expr {$n == 1 ? 2.0 : ""}]]
 }
-lappend resistors [list xrf ${high_po}_0p35 {w 0.35 l 44.4 guard 0} 2.0]
-set y [resistor_row long [expr {$y + [units 1.0]}] $resistors {VSS 0.8 TAILF 0.6} {OUT 0.8 OUTF 0.6 SR 0.6 SRF 0.6 VSS 0.8 TAIL 0.8}]
+lappend resistors [list xrpw ${high_po}_0p35 {w 0.35 l 35.4 guard 0} 2.0]
+for {set n 1} {$n <= 8} {incr n} {
+    lappend resistors [list xrpwr$n ${high_po}_0p35 {w 0.35 l 35.4 guard 0} [expr {$n == 1 ? 2.0 : ""}]]
+}
+lappend resistors [list xrf ${high_po}_0p35 {w 0.35 l 4.4 guard 0} 2.0]
+set y [resistor_row long [expr {$y + [units 1.0]}] $resistors {VSS 0.8 TAILF 0.6 PWELL 0.6} {
+    OUT 0.8 OUTF 0.6 SR 0.6 SRF 0.6 VSS 0.8 TAIL 0.8 PWELLR 0.6
+}]
 terminal xro1 top long OUT
 link xro1 xro2 bottom
 link xro2 xro3 top
 terminal xro2 top long OUTF
 terminal xro3 bottom long VSS
 terminal xrs1 top long SR
-for {set n 1} {$n < 24} {incr n} {
-    link xrs$n xrs[expr {$n + 1}] [expr {$n % 2 ? "bottom" : "top"}]
-}
+chain xrs 24
 terminal xrs16 top long SRF
 terminal xrs24 top long VSS
+terminal xrpw top long OUT
+terminal xrpw bottom long PWELL
+terminal xrpwr1 top long PWELLR
+chain xrpwr 8
+terminal xrpwr8 top long SR
 terminal xrf top long TAIL
 terminal xrf bottom long TAILF
 
 # Trunks and ports
-finish_trunks {GP GN OUT VTT TB TAILF TR NB KNOB CASG SDRN SENSE OUTF SRF VDD VSS}
+finish_trunks {GP GN S1P S1N VPR OUT VTT TB TAILF TR NF PWELL PWELLR KNOB CASG SDRN SENSE OUTF SRF VDD VSS}
 
 # Write the layout
 select top cell

@@ -1,20 +1,27 @@
 * Tail current DAC and bias reference
-.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT VDD VSS
+.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR VDD VSS
 
-* divide VREF to 0.3 V
-xrdiv1_0 VREF div1_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ 10 kohm segment, four to a leg, 7.5 uA from VREF
-xrdiv1_1 div1_1 div1_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv1_2 div1_2 div1_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv1_3 div1_3 div1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv2_0 div1 div2_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv2_1 div2_1 div2_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv2_2 div2_2 div2_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv2_3 div2_3 REFP VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv3_0 REFP div3_1 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv3_1 div3_1 div3_2 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv3_2 div3_2 div3_3 VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
-xrdiv3_3 div3_3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=20 $ same segment
+* divide VREF to 0.3 V and 0.1 V
+xrdiv0 VREF div1 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ 6.6 kohm segment, 18 for 7.5 uA from VREF
+xrdiv1 div1 div2 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv2 div2 div3 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv3 div3 div4 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv4 div4 div5 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv5 div5 div6 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv6 div6 div7 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv7 div7 div8 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv8 div8 div9 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv9 div9 div10 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv10 div10 div11 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv11 div11 REFP VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv12 REFP div13 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv13 div13 div14 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv14 div14 div15 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv15 div15 VRAIL VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv16 VRAIL div17 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xrdiv17 div17 VSS VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
 xcrefp REFP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 1 pF, 27 ns with the divider
+xcvrail VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, 6 ns with the divider
 
 * reference resistor, 36 segments
 xrint0 REFN rint1 VSS sky130_fd_pr__res_high_po_1p41 l=2.3 $ 0.8 kohm segment, same as Rrep, 36 for 10 uA
@@ -255,8 +262,8 @@ xhalf src_half pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.1
 xon_half TB calen_buf src_half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the unit switch
 xoff_half dump calen_n src_half VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xon_half
 
-* replica tail current, 105 lines of four units
-xrep0 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four unit fingers, 420 in all for 0.6 V across Rrep
+* replica tail current, 110 lines of four units
+xrep0 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four unit fingers, 440 in all for 0.64 V across Rrep
 xrep1 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrep2 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrep3 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -361,11 +368,21 @@ xrep101 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5
 xrep102 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrep103 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrep104 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=420 l=0.5 nf=52 ad=60.3 as=61.5 pd=432.3 ps=440.4 $ always on, 1 um a unit like the bit switches
+xrep105 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep106 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep107 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep108 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrep109 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=56 ad=63.8 as=66.1 pd=456.0 ps=472.3 $ always on, 1 um a unit like the bit switches
 
 * master diode and dump
-xmaster TB TB VSS VSS sky130_fd_pr__nfet_01v8 w=13.35 l=0.5 nf=1 ad=3.87 as=3.87 pd=27.28 ps=27.28 $ 1/18 of a tail unit, 1.5 mA a unit at code 32 with its drain at 0.17 V
-xdump dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=13.35 l=0.5 nf=1 ad=3.87 as=3.87 pd=27.28 ps=27.28 $ same as xmaster, holds the off switches near TB
+* The master's drain sits under a copy of the output switch on VPR, at the
+* tail node's voltage, so the master and the tail units share their knee at
+* every temperature.
+xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ output switch density at the master current
+xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 1/17.1 of a tail unit, code 30 at tt
+xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ same as xmcopy
+xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ same as xmaster, holds the off switches near TB
 
 * fixed bias NB
 xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ twenty unit fingers for 20 uA
@@ -377,16 +394,40 @@ cw_nb NB VSS 0.1p
 xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm for 20 uA
 xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same diode as NB
 
+* p-well bias of the followers
+xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve units, 0.43 V across the core's 36 kohm at ss_cold
+xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1/8 of xpwell into eight times the resistance
+
+* follower bias NF, PTAT cell and reference share
+* The followers run in moderate inversion, where a PTAT bias overshoots the
+* temperature slope that their 1/gm needs. Reference units therefore carry
+* about 56% of NF at tt, which centres 1/gm between 45 and 60 ohm. They add a
+* seventh to the gate area on pbias, so the reference settles about 0.5 us
+* later at ss_cold.
+xptat_n1 ptat_n ptat_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion at 5.6 uA
+xptat_n2 ptat_p ptat_n ptat_s VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ eight times xptat_n1, 74 mV across the resistor at tt
+xrptat0 ptat_s rptat1 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ divider segment, long for low drift at 37 mV, two for 13 kohm
+xrptat1 rptat1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
+xptat_p1 ptat_p ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cell mirror unit
+xptat_p2 ptat_n ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xptat_p1
+xpnf_ptat NF ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ twelve cell units, the PTAT share
+xpnf_ref NF pbias VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=2 nf=84 ad=97.44 as=99.76 pd=696.36 ps=712.94 $ 84 reference units, the flat share
+xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6 $ same unit as the follower sinks
+xcnf NF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against kicks from the sinks
+cw_nf NF VSS 0.1p
+
+* start the PTAT cell
+* Until the cell runs, NBOOT holds kick low and xptat_start feeds ptat_n. Once
+* it runs, its own copy in xkick_up lifts kick to VDD and xptat_start is off.
+xkick_down kick NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of the NBOOT diode, about 1 uA
+xkick_up kick ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cell unit, four times the pull-down at ss_cold
+xptat_start ptat_n kick VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several uA into ptat_n while kick is low
+
 * sense mirror into RREF
-* The RREF leg is 0.911 of the sense leg, so calibration sets the tail 9.7%
-* above 12 mA. The load loses that to the 1.3 ohm of bond wire and line in
-* series with its termination, to the followers' imbalance between data states
-* and to the tail's knee, which the calibration trials see only in part. The
-* ratio centres the load current on 12 mA over the four corners.
 xmir_in sense_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ 1.5 uA/um keeps SENSE above 0.5 V at ss_cold
 xcas_in SENSE casc sense_top sense_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ same density as the mirror, bulk on source
-xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=875 l=0.25 nf=48 ad=126.8 as=132.2 pd=887.8 ps=924.8 $ 0.911 of xmir_in, see above
-xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=875 l=0.25 nf=48 ad=126.8 as=132.2 pd=887.8 ps=924.8 $ same density as xmir_out
+xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xmir_in
+xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xcas_in
 cw_sense SENSE VSS 0.05p
 
 * cascode bias, off and pulled up while CALEN is low

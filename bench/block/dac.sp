@@ -18,7 +18,20 @@ cpad_vref VREF 0 0.15p
 xop REFP REFN REFG NBOOT vdd_op 0 opamp
 
 * Block and the replica's TR diode
-xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT vdd 0 dac
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR vdd 0 dac
+vvpr VPR 0 0.95
+
+* P-well resistors of the core, 40 kohm and 320 kohm to a source at 0.93 V
+vpwsource pwsource 0 0.93
+xrpw PWELL pwsource 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr1 PWELLR pwr1 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr2 pwr1 pwr2 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr3 pwr2 pwr3 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr4 pwr3 pwr4 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr5 pwr4 pwr5 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr6 pwr5 pwr6 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr7 pwr6 pwr7 0 sky130_fd_pr__res_high_po_0p35 l=35.4
+xrpwr8 pwr7 pwsource 0 sky130_fd_pr__res_high_po_0p35 l=35.4
 vtr_meas TR tr_diode 0
 xtrdiode tr_diode TR 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
@@ -62,16 +75,19 @@ xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=2
 xsink sense_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
 vsense_meas SENSE sense_sink 0
 
-* Load NB with the replica sinks and two op-amp bias stacks
-xsink0 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink1 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink2 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink3 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink4 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink5 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink6 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink7 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
-xsink8 nb_drain NB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+* Load NF with the follower sinks, drains near VTT
+xsink0 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink1 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink2 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink3 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink4 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink5 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink6 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink7 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+xsink8 nf_drain NF 0 0 sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6
+vnf_drain nf_drain 0 0.93
+
+* Load NB with two op-amp bias stacks
 xstack0_0 stack0_top NB stack0_1 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstack0_1 stack0_1 NB stack0_2 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstack0_2 stack0_2 NB stack0_3 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,7 +98,6 @@ xstack1_1 stack1_1 NB stack1_2 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as
 xstack1_2 stack1_2 NB stack1_3 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstack1_3 stack1_3 NB 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vstack1 stack1_top 0 0.5
-vnb_drain nb_drain 0 0.8
 
 * External reference resistor, pad and comparator input
 vrref_meas RREF rref_res 0
@@ -91,9 +106,9 @@ cpad_rref RREF 0 0.15p
 xcmp_in 0 RREF 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 .control
-save v(TB) v(NB) v(NBOOT) v(REFP) v(REFN) v(REFG) v(SENSE) v(RREF) v(TR)
+save v(TB) v(NB) v(NBOOT) v(NF) v(VRAIL) v(PWELL) v(PWELLR) v(REFP) v(REFN) v(REFG) v(SENSE) v(RREF) v(TR)
 save i(vdd) i(vdd_op) i(vtail) i(vsense_meas) i(vrref_meas) i(vtr_meas)
-save @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id]
+save @m.xdac.xpass.msky130_fd_pr__nfet_01v8[id] @m.xdac.xnf.msky130_fd_pr__nfet_01v8[id]
 echo "running the 15.5 us transient"
 tran 1n 15.5u
 
@@ -109,6 +124,17 @@ meas tran vrefn find v(REFN) at=12.29u
 let iref_ua = ipass * 1e6
 let vrefp_mv = vrefp * 1e3
 let vrefn_error_mv = (vrefn - vrefp) * 1e3
+
+echo "reading VRAIL and the follower bias NF at the end of the run"
+* NF is read last because at ss_cold the reference is still coming up at 12.29 us.
+meas tran vrail find v(VRAIL) at=15.49u
+meas tran inf find @m.xdac.xnf.msky130_fd_pr__nfet_01v8[id] at=15.49u
+let vrail_mv = vrail * 1e3
+meas tran pwell find v(PWELL) at=15.49u
+meas tran pwellr find v(PWELLR) at=15.49u
+let pwell_mv = 1e3*(pwell - 0.93)
+let pwellr_mv = 1e3*(pwellr - 0.93)
+let nf_ua = inf * 1e6
 
 echo "reading the tail unit at codes 0 to 63, CALEN low"
 meas tran tail0 find itail at=12.29u
@@ -213,6 +239,10 @@ echo "figures"
 echo "iref_ua = $&iref_ua"
 echo "vrefp_mv = $&vrefp_mv"
 echo "vrefn_error_mv = $&vrefn_error_mv"
+echo "vrail_mv = $&vrail_mv"
+echo "pwell_mv = $&pwell_mv"
+echo "pwellr_mv = $&pwellr_mv"
+echo "nf_ua = $&nf_ua"
 echo "tb_drift_mv = $&tb_drift_mv"
 echo "tail0_ma = $&tail0_ma"
 echo "tail32_ma = $&tail32_ma"

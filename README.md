@@ -3,17 +3,18 @@
 rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption modulator, in SKY130 (sky130A, nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1). It sinks up to 16 mA of modulation current from a 50 ohm line and terminates that line actively. A 1/8 replica of the output current-steering pair makes a copy of the intended output voltage, and a source follower with 1/gm near 50 ohm copies it onto the output. The follower moves in phase with the output, so the modulation current goes to the line while reflections see about 50 ohm. A slow op-amp servo holds the follower at the replica's current density, so the follower's bias goes into a local sink and not through the line. At reset a successive-approximation loop sets the 6-bit tail DAC so that a replica-scale copy of the tail current makes 0.9 V across an external 600 ohm resistor.
 
 ```
- DIN ──► predriver ──GP/GN──► outpair (switches, 8-unit tail on TB, dummy to VTT) ──► OUT ── bond wire ── line ── 50 ohm to VTT
-  CALEN ──┘ (holds one)  │                 ▲ TB             │ TAILF
-                         └──GP/GN──► replica (1/8 pair, tail on its own diode fed by TR, Rrep, followers, sinks, knob,
-                                             sense unit on TB) ──► OUT
+ DIN ──► predriver (CMOS first stage ─S1P/S1N─► resistor-loaded last stage on VPR) ──GP/GN──► outpair (saturated switches,
+  CALEN ──┘ (holds one)   ▲ PG        │ S1N (feed-forward)    8-unit tail on TB, dummy to VTT) ──► OUT ── bond wire ── line ── 50 ohm to VTT
+                          │           ▼                                  │ TAILF
+        rail op-amp ◄── TAILF, VRAIL  replica (1/8 pair on TR, Rrep, followers in biased p-wells, sinks on NF, knob,
+                                             sense unit on TB with its cascode) ──► OUT
                                        ▲ KNOB   │ OUTF, SRF (divided)     │ SENSE
                                 servo op-amp ◄──┘                         ▼
- VREF ──► dac (reference, master DAC ─► TB, fixed units ─► TR, NB, sense mirror) ──► RREF ── 600 ohm ── VSS
+ VREF ──► dac (reference, VRAIL, master DAC ─► TB, fixed units ─► TR, NB, NF, p-well bias, sense mirror) ──► RREF ── 600 ohm ── VSS
             ▲ CODE[5:0], CALEN           strongarm (RREF vs VREF) ──► CMP ──► cal_sar (SystemVerilog) ──┘
 ```
 
-While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.6 V) is a ratio of like resistors at every corner.
+While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit about 0.4 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
 
 ## Files
 
@@ -35,7 +36,7 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 |---|---|---|
 | DIN | in | CMOS data, 0 to VDD |
 | OUT | out | driver output to the bond wire |
-| VTT | supply | return of the dummy resistor, 0.82 V board rail, the same as the far-end termination's rail |
+| VTT | supply | return of the dummy resistor, 0.93 V board rail, the same as the far-end termination's rail; every testbench sets it from one `.param vtt` default |
 | VREF | in | 0.9 V calibration reference |
 | RREF | out | external 600 ohm reference resistor to VSS |
 | CLK | in | 50 MHz calibration clock |
@@ -56,7 +57,7 @@ Hold RSTN low for at least 20 us after the supply is up and before every recalib
 
 ## Layout
 
-The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their MIM capacitors) is drawn by layout/core.tcl from the PDK's Magic device generators. The ten tail units sit in one common-centroid row between dummies, with the sense and replica units at the centre and the TR diode beside the replica unit. The replica switch fingers sit between the four pieces of each main switch, and each follower has its own deep n-well with its p-well on its source. Every port is labelled on its metal3 trunk at the left. signoff/core.toml checks DRC and LVS and runs the core testbench on Magic's extraction (capacitance only). The driver's configuration simulates the same extraction with the parallel fingers merged (scripts/merge_fingers.tcl), which runs three times faster and gives the core bench edge within 0.3 ps of Magic's netlist.
+The core (output pair, replica, followers, sinks, knob, sense unit and cascode, dividers, filters and their MIM capacitors) is drawn by layout/core.tcl from the PDK's Magic device generators. The ten tail units sit in one common-centroid row between dummies, with the sense and replica units at the centre and the TR diode beside the replica unit. The replica switch pieces sit between the four pieces of each main switch, with the replica diode's copy switch at the centre, and each follower has its own deep n-well whose p-well tap is its own net (PWELL, PWELLR), biased from the DAC and tied to the source through a 40 kohm resistor (eight of them for the replica follower). Every port is labelled on its metal3 trunk at the left. signoff/core.toml checks DRC and LVS and runs the core testbench on Magic's extraction (capacitance only). The driver's configuration simulates the same extraction with the parallel fingers merged (scripts/merge_fingers.tcl), which runs three times faster and gives the core bench edge within 0.3 ps of Magic's netlist.
 
 ![Layout of the core](doc/core_layout.png)
 

@@ -206,3 +206,74 @@ The cal bench sums the tail and follower currents with ngspice's device probes, 
 ## Driver figures with the extracted core
 
 The CI run of 2026-12-22 (`.ci/run`, extracted core with the other blocks as schematics) moves the driver's figures against the last schematic run as follows. Rise goes from 101 to 106 ps to 106 to 110 ps, and fall from 102 to 113 ps to 110 to 123 ps, both inside 180 ps. The one state's S22 goes from -5.2 to -6.6 dB to -4.8 to -5.7 dB, so the s22 and s22_offcode rows stay open with the extracted figures. The replica node now rises in 57 to 83 ps and falls in 106 to 213 ps (20-80%, link bench), where the schematic gave about 40 ps each way at tt and the plan budgets 90 ps. Its wiring (147 fF) is five times the schematic's estimate, and the feed-forward capacitors were sized for the estimate. The output edges keep their margin because half of each step comes straight from the current step. im, lock, phase margins, start-up and drift are within 0.1 mA, 0 cycles, 1 degree and 0.1 us of the schematic figures.
+
+## Saturated switch on a regulated rail
+
+The output switches are now 960/0.18 um each side over eight 480/0.5 um tail units, and the tail node is held at 0.10 V by the rail loop, so the on switch runs saturated and acts as the tail's cascode. VTT is 0.93 V in every testbench. The rail op-amp (the fourth opamp instance, ccw=150) compares TAILF with VRAIL, two of eighteen equal segments of the reference divider, and drives the gate PG of a 500 um PMOS that feeds VPR, the rail of the predriver's last stage. The followers' p-wells sit 0.40 to 0.45 V above their sources (12 DAC units into 36 kohm, 1.5 units into 290 kohm for the replica follower), the sinks take NF, a bias that rises with temperature, and the replica swing is 0.64 V, where the followers carry about the same current in both states.
+
+The port impedance at the package node, as the s22 testbench writes it (zero and one state, KNOB at the data-averaged balance, extracted core). Before is the drawn core at VTT = 0.82 V with the switch in triode (`signoff sim signoff/rasdrv.toml s22`, run of 2026-12-23 02:08), after is this design (`signoff sim signoff/rasdrv.toml s22 --corner X`, runs in build/work/u_s22_X, made before the master diode's drain copy of the drift note below moved the codes by up to 8).
+
+| Corner, state | 10 MHz | 63 MHz | 398 MHz | 1 GHz | worst \|S22\| |
+|---|---|---|---|---|---|
+| tt zero, before | 64.9-0.3j | 64.8+0.6j | 69.7+1.6j | 75.9-14.6j | -11.0 dB |
+| tt one, before | 23.7-4.0j | 18.5-1.8j | 17.9-0.4j | 15.4+0.1j | -4.6 dB |
+| tt zero, after | 44.5-3.1j | 41.7+0.4j | 48.0+4.8j | 54.0-6.3j | -20.8 dB |
+| tt one, after | 40.8-3.2j | 37.9-0.6j | 41.4-0.8j | 37.5-9.9j | -14.8 dB |
+| ss_hot zero, before | 72.4-0.2j | 72.4+0.7j | 79.5+0.0j | 81.6-24.9j | -9.6 dB |
+| ss_hot one, before | 24.1-3.7j | 19.5-1.6j | 19.0-0.7j | 16.0-0.4j | -5.2 dB |
+| ss_hot zero, after | 52.4-3.3j | 48.3+0.3j | 57.1+3.6j | 60.3-14.1j | -16.1 dB |
+| ss_hot one, after | 44.7-3.6j | 40.6-1.2j | 43.6-3.8j | 35.0-12.4j | -12.9 dB |
+
+The headroom in the same runs, at the code that the logic found there (25 at ss_cold, 40 at ss_hot):
+
+| Item | ss_cold zero | ss_cold one | ss_hot zero | ss_hot one |
+|---|---|---|---|---|
+| OUT | 0.938 V | 0.321 V | 0.935 V | 0.312 V |
+| tail node | 0.100 V | 0.100 V | 0.100 V | 0.100 V |
+| on switch, Vds and Vdsat | 0.363, 0.089 V (dummy) | 0.220, 0.091 V | 0.334, 0.137 V (dummy) | 0.210, 0.141 V |
+| VPR | 0.976 V | 0.984 V | 0.932 V | 0.941 V |
+| follower Vgs | 0.670 V | 0.641 V | 0.605 V | 0.579 V |
+| follower gate below VDD | 12.6 mV | | 80.0 mV | |
+| follower current and 1/gm | 1.17 mA, 49.0 ohm | 1.06 mA, 52.4 ohm | 1.23 mA, 57.1 ohm | 1.16 mA, 60.3 ohm |
+| p-well above the source | 0.427 V | 0.435 V | 0.402 V | 0.406 V |
+| knob current | 32 uA | 29 uA | 193 uA | 186 uA |
+
+At 6 LSB above the code the on switch keeps 43 mV above its saturation voltage at ss_hot (0.188 against 0.145 V) and 59 mV at ff_hot. At ss_hot the follower's source junction conducts 0.82 to 0.90 uA at 0.40 V of p-well bias, and a kit vertical NPN with the source's area (sky130_fd_pr__npn_05v5, 38 units, driven by copies of the p-well and source voltages) carries 1.2 to 1.3 nA into VDD, which the s22 testbench prints as npn_zero_ua and npn_one_ua.
+
+## Follower gate at ss_cold
+
+With eleven p-well units (0.39 V of bias at ss_cold) the first whole runs found the knob at 0 V at ss_cold, which left the servo no control of the zero state there (cal bench, knob_v 1.2e-5 V). The follower carried 1.18 mA in the zero state and its gate needed the whole supply. Twelve units give 0.43 V of bias at ss_cold, and the knob then carries 32 uA with the gate 12.6 mV below VDD. A higher bias was not taken because the source junction conducts 0.8 to 1.6 uA at 85 C already (ss_hot, ff_hot).
+
+## Calibration with the rail loop
+
+The first whole runs with the rail loop locked to codes 8 at ff_hot and 44 at ss_hot, which left the tail 7% low and 3% high against eight times the RREF current (cal bench). A scratch copy of the cal deck that printed RREF at each decision showed RREF 55 mV above its static value at the same code at ff_hot. Each code step moves the tail node by the switch's change of Vgs, and the rail loop (190 to 440 kHz) restores it only after about a microsecond. The sense cascode held SDRN at TAILF, so the sense unit saw the same excursion, and with both units in their knee (0.3 to 0.55% per mV) each trial judged the current at a drain voltage the tail never has once the rail has settled. A 10 ns TAILF filter and a sense cascode that is an eighth of the output switch did not move the codes. The sense cascode amplifier now compares SDRN with VRAIL, the rail loop's own target, so the sense unit runs at the tail's settled drain voltage in every trial. The tail then read 11.76, 11.76, 12.08 and 11.93 mA against 12.00, 11.88, 12.12 and 11.88 mA at tt, ss_cold, ss_hot and ff_hot (cal bench), and with the master's drain matched (below) 11.97, 11.90, 11.93 and 11.85 mA at codes 25, 33, 39 and 15. Both other changes were kept, because a TAILF that follows a code step within a trial serves the rail loop as well, and the matched cascode makes SDRN move with the tail node at each step.
+
+## S22 at 6 LSB above the code: three attempts
+
+With the saturated switch the s22 row is met at every corner, and s22_offcode misses at ss_hot and ff_hot in the one state at 6 LSB above the code, where the switch's conductance and capacitance (about 4 + 9j mS at 1 GHz against 0.2 + 3j mS when off, output-stage study in build/work/core14) sit in parallel with a follower that carries more current than at the code. All figures are worst \|S22\| from the s22 testbench at tt, ss_cold, ss_hot and ff_hot, extracted core.
+
+| Attempt | Change | s22 | s22_offcode |
+|---|---|---|---|
+| 1 | plan sizing, 300 ohm in series with the follower gate, 0.3 pF feed-forward | -14.2, -14.2, -11.9, -15.0 dB | -12.5, -13.0, -10.2, -13.1 dB |
+| 2 | 450 ohm gate resistor, 0.2 pF feed-forward | -14.9, -14.6, -12.3, -15.5 dB | -13.3, -12.7, -10.6, -13.3 dB |
+| after the calibration fix above | sense cascode on VRAIL, codes 19, 25, 40, 15 | -14.9, -14.6, -12.9, -13.2 dB | -13.3, -13.3, -11.8, -10.9 dB |
+| 3 | replica swing raised by 3.6% (456 TR units) | -14.6, -14.0, -12.6, -13.6 dB | -13.1, -11.3, -11.4, -11.3 dB |
+| final | 440 TR units, 50 um predriver pull-downs, master drain matched, codes 25, 33, 39, 15 | -14.5, -14.6, -13.1, -13.5 dB | -12.7, -13.5, -12.1, -11.0 dB |
+
+Attempt 3 moved the miss from ff_hot to ss_cold and was reverted. The gate resistor raises the follower's inductive rise above the plan's 4 nH in the zero state (4.3 to 5.2 nH at 100 MHz in a review run), which the zero state pays for with 2.5 to 5.6 dB near 1 GHz while the one state gains 1.2 to 2.4 dB, and it slows the far-end rise by 5 to 18 ps. The s22_offcode row stands in signoff/pending with its best figure, -11.0 dB at ff_hot (final runs in build/work/y_s22_X), where the follower carries the most current in the one state.
+
+## Predriver on the regulated rail
+
+A resistor-loaded NMOS pair against a VDD/2 reference cannot take its output below about 0.75 V at ff_hot, because its reference device must be off when DIN is high, and the last stage's pull-downs then stay on. The first stage is therefore a CMOS chain (a NOR with CALEN and a matched pass gate, two inverters, and 100/300 um output inverters that drive S1P and S1N rail to rail). The last stage is resistor-loaded (five 37 ohm legs a side to VPR) and steers its current over a shared 7.5 ohm tail, and 1.07 pF speed-up capacitors from S1P and S1N carry most of the switch gates' charge. This departs from the plan's two resistor-loaded current-steering stages, and the departure stands in signoff/pending.
+
+A review of the first version found that both output switches were off at every GP/GN crossing (gates crossing at 0.58 to 0.68 V, while a switch needs about 0.85 V to carry the tail), which gave 80 to 87 ps of duty-cycle distortion at the load. The shared tail lifted the crossing to 0.66 V and took the link bench's dcd_ps to 47 to 83 ps, and halving the pull-downs to 50 um lifted it to 0.67 to 0.73 V and took dcd_ps to 11.3 ps at tt and 32.6 ps at ss_cold (link bench). The off switch then sits 0.31 to 0.41 V below its threshold (predriver block bench), and the predriver draws 13.2 to 17.4 mA.
+
+The same review found that VPR follows VDD with a gain of 2.5 to 3.3 near 1 MHz, because the rail op-amp's Miller capacitor holds PG to ground there. A 10 pF MIM from PG to VDD brings the gain at 10 MHz from 2.8 to 0.7 to 0.8, and leaves 2.5 to 3.0 at 1 MHz (vpr_supply_gain_1mhz of the block bench). Moving the op-amp's compensation was not tried within this work, and the item stands in signoff/pending.
+
+## Core bench stand-ins
+
+The core bench drives S1P and S1N from bench sources. With the levels first given to them (VDD to VDD - 1.2 V, 40 ps ahead of GP), the feed-forward carried two thirds of its charge and the far-end fall read 289 to 314 ps. The CMOS first stage swings rail to rail and crosses with GP, so the sources now swing 0 to VDD at GP's time, and the core bench reads 133.5 to 168.9 ps.
+
+## Drift with the tail in its knee
+
+With the tail node at 0.10 V the drift bench first read 11.39 and 12.78 mA at ss_cold and 11.21 mA at ff_hot after a move between -40 and 85 C, against 11.4 to 12.6 mA. The master diode sat at a drain voltage of about 0.5 V while the tail units sat in their knee, so the tail-to-master ratio moved by 5.9% over temperature (review run of single devices). The master and the dump diode now have their drains under a copy of the output switch on VPR (6.9/0.18 um at the switch's density), which puts the master's drain within about 11 mV of the tail node. The ratio then moves by about 2%, the drift bench reads 11.75 to 12.23 mA at ss_cold and 11.67 to 12.09 mA at ff_hot, and the master's width went from 21 to 28 um so that the codes (25, 33, 39 and 15) sit inside the range with margin.
