@@ -63,56 +63,37 @@ The core (output pair, replica, followers, sinks, knob, sense unit and cascode, 
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 174f2fa on 2026-12-23 in a fresh clone with an empty HOME (`make test`, which ran `signoff run` on signoff/core.toml and signoff/rasdrv.toml). The commits after it change documents only. Each row names its testbench. The core row is measured on Magic's extraction of the drawn core. Every row of the driver is measured with the extracted core (capacitance only, parallel fingers merged) and the other blocks (predriver, op-amps, DAC, comparator) as schematics, which have no layout, so signoff labels these figures schematic. A row that misses the specification's limit is listed in signoff/pending with its cause.
+The figures below come from the `.ci/run` of commit 13582b2 on 2026-12-23 in a fresh clone with an empty HOME (`make test`, which ran `signoff run` on signoff/core.toml and signoff/rasdrv.toml). That run ended in SIGNOFF FAIL for the driver, because the start-up testbench did not settle within its run at ss_cold (see below), so the driver is not signed off. Each row names its testbench. The core row is measured on Magic's extraction of the drawn core. Every row of the driver is measured with the extracted core (capacitance only, parallel fingers merged) and the other blocks (predriver, op-amps, DAC, comparator) as schematics, which have no layout, so signoff labels these figures schematic. A row that misses the specification's limit is listed in signoff/pending with its cause, except the start-up row, which failed.
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| edge of the core alone, extracted (core) | 180 ps | 115.4 | 111.2 | 108.5 | 121.6 | met |
+| edge of the core alone, extracted (core) | 180 ps | 141.6 | 133.5 | 158.1 | 168.9 | met |
 | PRBS7 bit errors (link) | 0 | 0 | 0 | 0 | 0 | met |
-| rise 20-80% at the load (link) | 180 ps | 107.5 | 108.4 | 110.7 | 105.0 | met |
-| fall 20-80% at the load (link) | 180 ps | 115.7 | 110.4 | 112.2 | 118.7 | met |
+| rise 20-80% at the load (link) | 180 ps | 126.1 | 129.7 | 129.1 | 117.5 | met |
+| fall 20-80% at the load (link) | 180 ps | 101.9 | 105.8 | 101.9 | 95.6 | met |
 | lock (link) | 64 cycles | 57 | 57 | 57 | 57 | met |
-| supply current, PRBS7 (link) | 48 mA at tt | 46.1 | | | | met |
-| worst \|S22\|, both states (s22) | -12 dB | -4.6 | -5.2 | -5.2 | -4.1 | missed |
-| modulation current after calibration (cal) | 11.4 to 12.6 mA | 12.09 | 11.90 | 11.82 | 12.05 | met |
-| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 12.00 to 12.18 | 11.75 to 11.94 | | | met |
-| servo phase margin (stability) | 55 deg | 58.7 | 62.0 | 65.1 | 58.3 | met |
-| other loops' phase margin (stability) | 55 deg | 62.0 | 63.1 | 65.0 | 60.0 | met |
-| settling after a supply ramp (startup) | 20 us | 8.0 | 12.9 | 9.1 | 5.1 | met |
-| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 112.7 | | | | missed |
+| supply current, PRBS7 (link) | 48 mA at tt | 33.6 | | | | met |
+| worst \|S22\|, both states (s22) | -12 dB | -14.5 | -14.6 | -13.1 | -13.5 | met |
+| modulation current after calibration (cal) | 11.4 to 12.6 mA | 11.98 | 12.01 | 12.06 | 11.85 | met |
+| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.94 to 12.12 | 11.91 to 12.13 | | | met |
+| servo phase margin (stability) | 55 deg | 64.6 | 81.6 | 74.6 | 63.3 | met |
+| other loops' phase margin, rail loop included (stability) | 55 deg | 70.0 | 70.1 | 67.9 | 68.2 | met |
+| settling after a supply ramp (startup) | 20 us | 8.6 | not settled | 12.2 | 6.3 | failed |
+| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 123.3 | | | | missed |
 
 The DRC of the core shows no error and its LVS matches. The project's own rows, from the plan's repairs, in the same run:
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| lowest current after a temperature move (drift) | 11.4 mA | 11.78 | 11.64 | 11.69 | 11.79 | met |
-| highest current after a temperature move (drift) | 12.6 mA | 12.33 | 12.08 | 12.14 | 12.48 | met |
-| code found (cal) | 1 to 62 | 44 | 49 | 57 | 39 | met |
+| lowest current after a temperature move (drift) | 11.4 mA | 11.79 | 11.75 | 11.85 | 11.67 | met |
+| highest current after a temperature move (drift) | 12.6 mA | 12.28 | 12.23 | 12.34 | 12.09 | met |
+| code found (cal) | 1 to 62 | 25 | 33 | 39 | 15 | met |
 | code with DIN high less code with DIN low (cal) | 1 LSB | 0 | 0 | 0 | 0 | met |
-| SDRN against TAILF at the first decision (cal) | 10 mV | -0.1 | -0.1 | 0.0 | 0.0 | met |
-| tail against eight sense units, ratio_error_pct (cal) | 1% at tt | -0.30 | | | | met |
-| replica swing (cal) | 588 to 612 mV | 606.9 | 593.4 | 603.9 | 600.2 | met |
-| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -4.2 | -4.7 | -4.8 | -3.8 | missed |
+| SDRN against TAILF at the first decision (cal) | 10 mV | -0.2 | -0.3 | -0.1 | 0.0 | met |
+| tail against eight sense units, ratio_error_pct (cal) | 1% at tt | 0.18 | | | | met |
+| replica swing (cal) | 627.2 to 652.8 mV | 643.4 | 645.3 | 649.4 | 640.8 | met |
+| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -12.7 | -13.5 | -12.1 | -11.0 | missed |
 
-The s22 and stability testbenches run the calibration transient of the cal testbench first and judge the code that the logic finds there, the same code as the cal testbench's at every corner. Every calibration transient and the link testbench start from the operating point of the reset state, and KNOB reads the same at time zero and at the first trial. The same runs print these figures for information.
+The start-up testbench at ss_cold ends with KNOB still moving by 15 mV over its last 10 us, so it prints no settling time. In the reset state the code is 32, and since the master diode's drain sits under its copy switch (design notes) code 32 gives less tail current at ss_cold than before. The servo then balances the one state with the knob near its cut-off, where its transconductance and with it the servo's bandwidth are small. More p-well bias (13 and 15 units) moved KNOB's last exit from its band from 37.8 to 30.6 us but did not settle it within the run. The design notes give the causes of the other open items.
 
-| Figure (testbench) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| settled load step under data, load_step_ma (link) | 11.89 mA | 11.78 mA | 11.79 mA | 11.72 mA |
-| servo movement over the PRBS7 period, knob_drift_mv (link) | 0.7 mV | 1.9 mV | 1.9 mV | -1.5 mV |
-| duty-cycle distortion at the load, dcd_ps (link) | 23.7 ps | 31.5 ps | 32.4 ps | 34.9 ps |
-| replica node rise and fall 20-80% (link) | 61, 120 ps | 74, 103 ps | 84, 125 ps | 56, 230 ps |
-| follower current, zero and one state (cal) | 0.78, 1.43 mA | 0.69, 1.43 mA | 0.78, 1.13 mA | 0.82, 1.59 mA |
-| S22 zero and one state (s22) | -11.0, -4.6 dB | -10.8, -5.2 dB | -9.6, -5.2 dB | -11.4, -4.1 dB |
-| servo unity-gain frequency, zero state (stability) | 129 kHz | 57 kHz | 80 kHz | 157 kHz |
-
-The load step under data is read at the ends of PRBS7's longest runs, where the line's skin-effect tail still leaves about 1.7%. It is 1.7%, 1.0%, 0.3% and 2.7% below the modulation current of the cal testbench, and the 2.7% at ff_hot is listed in signoff/pending, because KNOB starts there 25 mV from the balance that it reaches under data.
-
-The five mismatch seeds of the cal bench print, in order of seed (code, ratio_error_pct, im_ma, vrep_mv):
-
-| Corner | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
-|---|---|---|---|---|---|
-| tt | 43, -0.78%, 12.00 mA, 601.7 mV | 43, -0.64%, 12.01 mA, 595.6 mV | 45, 0.94%, 12.16 mA, 604.9 mV | 47, 0.61%, 12.11 mA, 602.6 mV | 43, -0.48%, 12.18 mA, 613.6 mV |
-| ss_cold | 49, -0.59%, 11.80 mA, 586.8 mV | 47, -0.41%, 11.75 mA, 580.2 mV | 47, 1.58%, 11.90 mA, 591.6 mV | 51, 1.09%, 11.92 mA, 589.1 mV | 46, -0.30%, 11.94 mA, 601.2 mV |
-
-The whole CI run took 17.9 minutes on 8 cores, of which signoff took 0.7 minutes for the core and 17.1 minutes for the driver. The longest single runs were the link bench (8.1 minutes at one corner) and the drift command bench (4.6 minutes at one corner). The model, the logic's own bench and flow are not built yet, so their rows are listed as open. The design notes give the causes of the S22 misses with three attempts, of the calibration's settling within a trial, and of the load step at ff_hot.
+The whole CI run took 24.3 minutes on 8 cores, of which signoff took 20.6 minutes for the driver's testbenches. The model, the logic's own bench and flow are not built yet, so their rows are listed as open.
