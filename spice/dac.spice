@@ -379,10 +379,10 @@ xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=56 ad=63.8 as=
 * The master's drain sits under a copy of the output switch on VPR, at the
 * tail node's voltage, so the master and the tail units share their knee at
 * every temperature.
-xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ output switch density at the master current
-xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 1/17.1 of a tail unit, code 30 at tt
-xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ same as xmcopy
-xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ same as xmaster, holds the off switches near TB
+xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=5.9 l=0.18 nf=1 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ output switch density at the master current
+xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 1/20 of a tail unit
+xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=5.9 l=0.18 nf=1 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ same as xmcopy
+xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same as xmaster, holds the off switches near TB
 
 * fixed bias NB
 xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ twenty unit fingers for 20 uA
