@@ -283,3 +283,5 @@ With the tail node at 0.10 V the drift bench first read 11.39 and 12.78 mA at ss
 The CI run of 13582b2 failed its start-up row at ss_cold: KNOB still moved by 15 mV over the last 10 us of the 40 us run, and its last exit from its band was at 37.8 us. Before the master diode's drain copy the same bench settled in 13.5 us there. The reset state holds code 32, and with the larger master (28 against 21 um) code 32 gives about 11.9 mA at ss_cold instead of about 12.9 mA. In the one state the servo sets the follower's current to its sink's, so OUT for a one sits higher and the knob carries less. At ss_cold it then runs near its cut-off, where its transconductance, and with it the servo's bandwidth, is small. Scratch runs with 13 and 15 p-well units (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`, build/work/z_start and z2_start) raised the final KNOB from 0.48 to 0.62 and 0.71 V and moved the last exit to 37.8 and 30.6 us, which is still over 20 us, so they were not kept. The row is not met at this commit. Candidate fixes are a reset code that gives the tail its calibrated current, a knob that can also lift the replica node, or a servo whose bandwidth does not follow the knob's current.
 
 The master was then set to 24 um (copy switches 5.9 um), between the two widths, so that code 32 of the reset state gives the tail more current again. The start-up testbench at ss_cold then settles in 13.6 us with KNOB at 0.81 V (build/work/z3_start). The codes move down by about five to eight.
+
+The CI run of 4b0c3fa (24 um master) then missed s22 at ff_hot (-11.78 dB against -13.47 dB with the 28 um master) and read -9.35 dB for s22_offcode there, because the lower codes change the follower's balance at that corner. Neither width keeps both the start-up and the s22 rows, and the row failures stand open in CI until a fix of the reset state's servo control lets the 28 um master stay.
