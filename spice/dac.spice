@@ -379,10 +379,10 @@ xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=56 ad=63.8 as=
 * The master's drain sits under a copy of the output switch on VPR, at the
 * tail node's voltage, so the master and the tail units share their knee at
 * every temperature.
-xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=5.9 l=0.18 nf=1 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ output switch density at the master current
-xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 1/20 of a tail unit
-xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=5.9 l=0.18 nf=1 ad=1.71 as=1.71 pd=12.38 ps=12.38 $ same as xmcopy
-xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same as xmaster, holds the off switches near TB
+xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ output switch density at the master current
+xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 1/17.1 of a tail unit, codes 15 to 39 over the corners
+xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ same as xmcopy
+xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ same as xmaster, holds the off switches near TB
 
 * fixed bias NB
 xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ twenty unit fingers for 20 uA
@@ -395,8 +395,8 @@ xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm for 20 uA
 xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same diode as NB
 
 * p-well bias of the followers
-xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve units, 0.43 V across the core's 36 kohm at ss_cold
-xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1/8 of xpwell into eight times the resistance
+xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=2 nf=18 ad=20.88 as=23.2 pd=149.22 ps=165.8 $ eighteen units, 0.65 V at ss_cold, the source junction clamps it near 0.45 V when hot
+xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1/8 of xpwell into eight times the resistance
 
 * follower bias NF, PTAT cell and reference share
 * The followers run in moderate inversion, where a PTAT bias overshoots the

@@ -55,13 +55,13 @@ xrdiode RDRN TR VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=4 ad=17.4 as=26.1
 xcff RN S1N sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, charge for the RN step
 xcbal VDD S1P sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps S1P and S1N loads equal
 
-* Main follower in deep n-well, p-well 0.4 V above the source
+* Main follower in deep n-well, p-well 0.5 to 0.65 V above the source
 * The gate resistor adds inductance at OUT, which cancels the saturated
 * switch's capacitance in the one state.
 xrgf RN RG VSS sky130_fd_pr__res_high_po_5p73 l=5.85 $ 450 ohm, about 3 nH more with Cgs/gm
 xmf VDD RG OUT PWELL sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5 $ Rrep Cgs/gm under 4 nH, p-well bias gives the headroom
 
-* Replica follower in deep n-well, p-well 0.4 V above the source
+* Replica follower in deep n-well, p-well biased as the main one
 xrgr1 RN rgr1 VSS sky130_fd_pr__res_high_po_1p41 l=3.45 $ three segments, 8 times xrgf
 xrgr2 rgr1 rgr2 VSS sky130_fd_pr__res_high_po_1p41 l=3.45
 xrgr3 rgr2 RGR VSS sky130_fd_pr__res_high_po_1p41 l=3.45
@@ -69,8 +69,8 @@ xmrf VDD RGR SR PWELLR sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd
 
 * P-well bias resistors
 * The p-well current comes from the DAC's PMOS units, so the bias is a ratio of like resistors.
-xrpw PWELL OUT VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ 40 kohm, 0.4 V at 10 uA
-xrpwr1 PWELLR pwr1 VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ eight units, 0.4 V at 1.25 uA
+xrpw PWELL OUT VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ 40 kohm, 0.6 V at 15 uA until the source junction clamps it
+xrpwr1 PWELLR pwr1 VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ eight units at an eighth of the current
 xrpwr2 pwr1 pwr2 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xrpwr3 pwr2 pwr3 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xrpwr4 pwr3 pwr4 VSS sky130_fd_pr__res_high_po_0p35 l=35.4

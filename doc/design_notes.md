@@ -209,7 +209,7 @@ The CI run of 2026-12-22 (`.ci/run`, extracted core with the other blocks as sch
 
 ## Saturated switch on a regulated rail
 
-The output switches are now 960/0.18 um each side over eight 480/0.5 um tail units, and the tail node is held at 0.10 V by the rail loop, so the on switch runs saturated and acts as the tail's cascode. VTT is 0.93 V in every testbench. The rail op-amp (the fourth opamp instance, ccw=150) compares TAILF with VRAIL, two of eighteen equal segments of the reference divider, and drives the gate PG of a 500 um PMOS that feeds VPR, the rail of the predriver's last stage. The followers' p-wells sit 0.40 to 0.45 V above their sources (12 DAC units into 36 kohm, 1.5 units into 290 kohm for the replica follower), the sinks take NF, a bias that rises with temperature, and the replica swing is 0.64 V, where the followers carry about the same current in both states.
+The output switches are now 960/0.18 um each side over eight 480/0.5 um tail units, and the tail node is held at 0.10 V by the rail loop, so the on switch runs saturated and acts as the tail's cascode. VTT is 0.93 V in every testbench. The rail op-amp (the fourth opamp instance, ccw=150) compares TAILF with VRAIL, two of eighteen equal segments of the reference divider, and drives the gate PG of a 500 um PMOS that feeds VPR, the rail of the predriver's last stage. The followers' p-wells sit 0.47 to 0.65 V above their sources (18 DAC units into 36 kohm, 2.25 units into 290 kohm for the replica follower, first 12 units, see the start-up section below), the sinks take NF, a bias that rises with temperature, and the replica swing is 0.64 V, where the followers carry about the same current in both states.
 
 The port impedance at the package node, as the s22 testbench writes it (zero and one state, KNOB at the data-averaged balance, extracted core). Before is the drawn core at VTT = 0.82 V with the switch in triode (`signoff sim signoff/rasdrv.toml s22`, run of 2026-12-23 02:08), after is this design (`signoff sim signoff/rasdrv.toml s22 --corner X`, runs in build/work/u_s22_X, made before the master diode's drain copy of the drift note below moved the codes by up to 8).
 
@@ -242,7 +242,7 @@ At 6 LSB above the code the on switch keeps 43 mV above its saturation voltage a
 
 ## Follower gate at ss_cold
 
-With eleven p-well units (0.39 V of bias at ss_cold) the first whole runs found the knob at 0 V at ss_cold, which left the servo no control of the zero state there (cal bench, knob_v 1.2e-5 V). The follower carried 1.18 mA in the zero state and its gate needed the whole supply. Twelve units give 0.43 V of bias at ss_cold, and the knob then carries 32 uA with the gate 12.6 mV below VDD. A higher bias was not taken because the source junction conducts 0.8 to 1.6 uA at 85 C already (ss_hot, ff_hot).
+With eleven p-well units (0.39 V of bias at ss_cold) the first whole runs found the knob at 0 V at ss_cold, which left the servo no control of the zero state there (cal bench, knob_v 1.2e-5 V). The follower carried 1.18 mA in the zero state and its gate needed the whole supply. Twelve units give 0.43 V of bias at ss_cold, and the knob then carries 32 uA with the gate 12.6 mV below VDD. A higher bias was not taken because the source junction conducts 0.8 to 1.6 uA at 85 C already (ss_hot, ff_hot). The start-up row later needed more, and the bias now comes from 18 units (see the start-up section below).
 
 ## Calibration with the rail loop
 
@@ -280,8 +280,18 @@ With the tail node at 0.10 V the drift bench first read 11.39 and 12.78 mA at ss
 
 ## Start-up at ss_cold after the master drain copy
 
-The CI run of 13582b2 failed its start-up row at ss_cold: KNOB still moved by 15 mV over the last 10 us of the 40 us run, and its last exit from its band was at 37.8 us. Before the master diode's drain copy the same bench settled in 13.5 us there. The reset state holds code 32, and with the larger master (28 against 21 um) code 32 gives about 11.9 mA at ss_cold instead of about 12.9 mA. In the one state the servo sets the follower's current to its sink's, so OUT for a one sits higher and the knob carries less. At ss_cold it then runs near its cut-off, where its transconductance, and with it the servo's bandwidth, is small. Scratch runs with 13 and 15 p-well units (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`, build/work/z_start and z2_start) raised the final KNOB from 0.48 to 0.62 and 0.71 V and moved the last exit to 37.8 and 30.6 us, which is still over 20 us, so they were not kept. The row is not met at this commit. Candidate fixes are a reset code that gives the tail its calibrated current, a knob that can also lift the replica node, or a servo whose bandwidth does not follow the knob's current.
+The CI run of 13582b2 failed its start-up row at ss_cold: KNOB still moved by 15 mV over the last 10 us of the 40 us run, and its last exit from its band was at 37.8 us. Before the master diode's drain copy the same bench settled in 13.5 us there. A scratch copy of the start-up deck that wrote KNOB, OUTF and SRF (build/work/st28) showed the cause. After 20 us KNOB fell by 1.55 mV/us at a steady 0.18 mV of servo input while OUT stayed within 30 uV, because the knob was cut off (0.3 uA at 0.49 V, a DC sweep of the knob and its 150 ohm at ss_cold, build/work/knobiv). The servo needed a negative knob current.
 
-The master was then set to 24 um (copy switches 5.9 um), between the two widths, so that code 32 of the reset state gives the tail more current again. The start-up testbench at ss_cold then settles in 13.6 us with KNOB at 0.81 V (build/work/z3_start). The codes move down by about five to eight.
+The reset state holds the one state at code 32. With the servo in control the follower then carries its sink current, so the knob's current in that state is its zero-state current less (Vrep - 50 ohm x Itail) / Rrep. At ss_cold the zero state's gate sits 10 to 30 mV below VDD by design, which leaves the knob 30 to 80 uA, and the replica swing (0.645 V) lies 50 mV above 50 ohm times the 11.9 mA of code 32, which takes about 135 uA away. More p-well bias lowers the followers' Vgs and gives the knob that current back. Scratch runs of the start-up deck at ss_cold with the 28 um master gave:
 
-The CI run of 4b0c3fa (24 um master) then missed s22 at ff_hot (-11.78 dB against -13.47 dB with the 28 um master) and read -9.35 dB for s22_offcode there, because the lower codes change the follower's balance at that corner. Neither width keeps both the start-up and the s22 rows, and the row failures stand open in CI until a fix of the reset state's servo control lets the 28 um master stay.
+| Change | KNOB at the end | Settling |
+|---|---|---|
+| 12 p-well units | 0.48 V, still falling | not settled |
+| 12 units, 432 TR units (Vrep 11.6 mV lower) | 0.64 V, still moving | not settled |
+| 15 units | 0.71 V, still moving | not settled |
+| 18 units | 0.76 V | 15.1 us |
+| 21 units | 0.81 V | 12.9 us |
+
+The master went back to 28 um and the p-wells now take 18 units (2.25 for the replica follower). At the data balance the servo's crossover at ss_cold rose from 23 to 33 kHz (CI run of 13582b2) to 73 to 80 kHz, with 70 degrees of margin (stability bench, build/work/a_stability_ss_cold). The bias is 0.59 V in the zero state and 0.65 V in the one state at ss_cold, where the PMOS units lose part of their current in the zero state with PWELL 90 mV below VDD. At 85 C the source junction clamps the bias near 0.47 to 0.48 V and takes 4.4 to 6.8 uA of the units' current, and the kit's vertical NPN copy carries 0.01 to 0.025 uA (s22 bench). The start-up bench at ss_cold reads 15.1 us (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`, build/work/a_start_ss_cold), and |S22| at the code reads -14.3, -13.8, -13.1 and -13.4 dB at tt, ss_cold, ss_hot and ff_hot (s22 bench, build/work/a_s22_X, extracted core). The cost is at 6 LSB above the code in the one state at ss_cold, -11.8 dB against -13.5 dB with 12 units, because the state-dependent bias lets the follower carry 1.34 mA in the one state and 1.20 mA in the zero state at the data balance. That row was already open at ff_hot (-11.1 dB) and stays in signoff/pending.
+
+Two other widths of the master were tried first. With 24 um (copy switches 5.9 um) code 32 gives the tail about 12.9 mA at ss_cold, and the start-up bench settles in 13.6 us with 12 units (build/work/z3_start). The codes then move down by five to eight, and the CI run of 4b0c3fa missed s22 at ff_hot (-11.78 dB against -13.47 dB), where code 7 landed the tail at 12.07 mA instead of 11.85 mA. The one state's port at ff_hot is nearly real (about 30 ohm from 10 MHz to 1 GHz), the parallel of the follower's 1/gm and the on switch's output resistance 72 mV above its saturation voltage, so a few percent more tail current costs well over a dB there.
