@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Calibration legs for the cal and drift benches, and the calibration that
-# the s22 and stability benches run before their small-signal decks
+# the s22, stability and model benches run before their own decks
 
 source [file join [file dirname [info script]] figures.tcl]
 
@@ -11,8 +11,8 @@ proc fail {message} {
 
 # Read the run's corner from signoff
 set mode [lindex $argv 0]
-if {$mode ni {cal drift s22 stability}} {
-    fail "usage: cal.tcl cal|drift|s22|stability"
+if {$mode ni {cal drift s22 stability model}} {
+    fail "usage: cal.tcl cal|drift|s22|stability|model"
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
     if {![info exists ::env($name)]} {
@@ -34,6 +34,8 @@ if {$mode eq "cal"} {
         {from_cold -40 0 {85}}
         {from_hot 85 0 {-40}}
     }
+} elseif {$mode eq "model"} {
+    set legs [list [list cal $corner_temp 0 [list $corner_temp]]]
 } else {
     set legs [list [list cal $corner_temp 0 {}]]
 }
@@ -50,6 +52,16 @@ copy_into [file join $root bench load.spice] [file join $folder load.spice]
 copy_into [file join $root bench cal.sp] [file join $folder cal.sp]
 if {$mode eq "stability"} {
     copy_into [file join $root bench stability.sp] [file join $folder stability.sp]
+}
+if {$mode eq "model"} {
+    set osdi [file join $root build model rasdrv_out.osdi]
+    if {![file exists $osdi]} {
+        fail "$osdi is missing; run make model"
+    }
+    copy_into [file join $root bench model_run.sp] [file join $folder model_run.sp]
+    if {[catch {exec tclsh [file join $root bench prbs7_source.tcl] [file join $folder prbs7.spice]} message]} {
+        fail "prbs7_source.tcl: $message"
+    }
 }
 
 # Read the core's subcircuit from the netlist, continuation lines joined
@@ -136,7 +148,8 @@ proc adapt {deck lines name} {
                 set line [string map [list $schematic "@m.xdut.xcore.[device_name $lines $gate $first $second]."] $line]
             }
         }
-        lappend rewritten [regsub -all {v\(xdut\.xcore\.(\w+)\.(\w+)\)} $line {v(xdut.xcore.\1_\2)}]
+        set line [regsub -all {v\(xdut\.xcore\.(\w+)\.(\w+)\)} $line {v(xdut.xcore.\1_\2)}]
+        lappend rewritten [regsub -all {(\s)xdut\.xcore\.(xout|xrep)\.(\w+)(\s)} $line {\1xdut.xcore.\2_\3\4}]
     }
     set deck [join $rewritten "\n"]
     if {$name eq "cal_op.sp" && $sums != 2} {
@@ -158,8 +171,8 @@ if {$extracted} {
     puts "cal: extracted core, [llength $lines] lines"
 }
 set decks [list cal_op.sp]
-if {$mode eq "s22"} {
-    lappend decks s22.sp
+if {$mode in {s22 model}} {
+    lappend decks $mode.sp
 }
 foreach name $decks {
     set handle [open [file join $root bench $name] r]
@@ -175,6 +188,9 @@ foreach name $decks {
 
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ngbehavior=hsa"
+if {$mode eq "model"} {
+    puts $handle "osdi $osdi"
+}
 close $handle
 
 # Take the top level without its includes, since the cells come from signoff
@@ -264,6 +280,80 @@ foreach leg $legs {
 proc report {name value} {
     puts "$name = $value"
 }
+
+# Run a measurement script on a waveform and return its figures
+proc measure {arguments} {
+    global root
+    if {[catch {exec tclsh [file join $root bench edges.tcl] {*}$arguments} text]} {
+        error "edges.tcl $arguments: $text"
+    }
+    return [figures::parse $text]
+}
+
+# Take the model's parameters from the transistors at the code found, run
+# both on the same PRBS7 stream and compare their swing at the load
+proc model_bench {pairs} {
+    global folder
+    foreach name {lock_cycles code knob_v im_ma vrep_mv} {
+        report $name [figures::one $pairs $name]
+    }
+    set code [expr {int(round([figures::one $pairs code]))}]
+    set knob [figures::one $pairs knob_v]
+    puts "cal: model deck at code $code, KNOB held at $knob V"
+    write_settings $folder [list ".csparam code_found=$code" ".param knob_balance=$knob"]
+    set block [run_deck $folder model.sp model.log]
+    set handle [open [file join $folder model.log] r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^model: .*$} $text line]} {
+        error "model.sp: $line"
+    }
+
+    # Read the block figures and the edges of the switch drive and the replica node
+    foreach name {tail_ma vrep_mv out_zero_v out_one_v rout_ohm cout_pf vtt_v follower_gain tail_code0_ma tail_code63_ma} {
+        set $name [figures::one $block $name]
+        report block_$name [set $name]
+    }
+    set info [file join $folder model_info.txt]
+    set drive [measure [list --info $info --prefix gp_ [file join $folder gp.txt]]]
+    set replica [measure [list --info $info --prefix rn_ [file join $folder rn.txt]]]
+    set transistor [measure [list --info $info --load 50 --errors --jitter --inverted [file join $folder far_transistor.txt]]]
+
+    # Fit one pole to each edge, the replica's behind the drive's
+    set ln4 [expr {log(4.0)}]
+    set drive_edge [expr {([figures::one $drive gp_rise_ps] + [figures::one $drive gp_fall_ps]) / 2.0}]
+    set replica_edge [expr {([figures::one $replica rn_rise_ps] + [figures::one $replica rn_fall_ps]) / 2.0}]
+    set tau_switch [expr {$drive_edge / $ln4}]
+    set tau_replica [expr {sqrt(max(1.0, pow($replica_edge / $ln4, 2) - pow($tau_switch, 2)))}]
+    set load 51.31
+    set vzero [expr {($out_zero_v - $vtt_v) * ($rout_ohm + $load) / $load - (1.0 - $follower_gain) * $vrep_mv * 1e-3 / 2}]
+    report tau_switch_ps [format %.2f $tau_switch]
+    report tau_replica_ps [format %.2f $tau_replica]
+    report vzero_mv [format %.3f [expr {1000 * $vzero}]]
+
+    # Run the model on the same stream
+    write_settings $folder [list \
+        ".param vdd=$::env(SIGNOFF_VDD) bitrate=1.25e9" \
+        ".param itail=[expr {$tail_ma * 1e-3}] vrep=[expr {$vrep_mv * 1e-3}] vzero=$vzero gain=$follower_gain" \
+        ".param rout=$rout_ohm cout=[expr {max(0.0, $cout_pf) * 1e-12}]" \
+        ".param tau_switch=[expr {$tau_switch * 1e-12}] tau_replica=[expr {$tau_replica * 1e-12}]"]
+    run_deck $folder model_run.sp model_run.log
+    set model [measure [list --info $info --load 50 --errors --jitter --inverted [file join $folder far_model.txt]]]
+
+    # Compare the swing at the far end over the settled ends of the longest runs
+    foreach {name value} $transistor {
+        report transistor_$name $value
+    }
+    foreach {name value} $model {
+        report model_$name $value
+    }
+    set swing_transistor [expr {50.0 * [figures::one $transistor load_step_ma]}]
+    set swing_model [expr {50.0 * [figures::one $model load_step_ma]}]
+    report swing_transistor_mv [format %.2f $swing_transistor]
+    report swing_model_mv [format %.2f $swing_model]
+    report swing_error_pct [format %.3f [expr {100.0 * abs($swing_model - $swing_transistor) / $swing_transistor}]]
+    report ddj_ps [figures::one $model ddj_ps]
+}
 if {[catch {
     if {$mode eq "cal"} {
         set pairs [dict get $results cal]
@@ -302,6 +392,8 @@ if {[catch {
         lassign [figures::span $swings] low high
         report vrep_low_mv $low
         report vrep_high_mv $high
+    } elseif {$mode eq "model"} {
+        model_bench [dict get $results cal]
     } else {
 
         # Run the small-signal deck at the code found and relay its figures

@@ -199,6 +199,25 @@ proc edges::pulse_widths {samples bits tbit tstart settling base top} {
     return $means
 }
 
+# Return the peak-to-peak spread of the mid-level crossings against the bit grid
+proc edges::crossing_spread {samples bits tbit tstart settling base top} {
+    set middle [expr {($base + $top) / 2.0}]
+    set delay [edges::delay $samples $bits $tbit $tstart $middle]
+    set offsets {}
+    for {set index [expr {$settling + 1}]} {$index < [llength $bits]} {incr index} {
+        if {[lindex $bits $index] == [lindex $bits $index-1]} {
+            continue
+        }
+        set expected [expr {$tstart + $delay + $index * $tbit}]
+        set when [edges::crossing_between $samples $middle [expr {$expected - $tbit / 2}] [expr {$expected + $tbit / 2}]]
+        lappend offsets [expr {$when - $expected}]
+    }
+    if {[llength $offsets] < 2} {
+        error "fewer than two edges after the settling bits"
+    }
+    return [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
+}
+
 # Return the levels at the centre of the last bit of the longest run of each value
 # These are the most settled levels of the stream, because a lossy line leaves
 # a slow tail after every edge.
@@ -247,6 +266,7 @@ proc edges::main {arguments} {
     set info ""
     set load ""
     set errors 0
+    set jitter 0
     set inverted 0
     set files {}
     while {[llength $arguments]} {
@@ -256,12 +276,13 @@ proc edges::main {arguments} {
             --info {set arguments [lassign $arguments info]}
             --load {set arguments [lassign $arguments load]}
             --errors {set errors 1}
+            --jitter {set jitter 1}
             --inverted {set inverted 1}
             default {lappend files $word}
         }
     }
     if {[llength $files] != 1 || $info eq ""} {
-        error "usage: edges.tcl --info INFO ?--prefix P? ?--load OHMS? ?--errors? ?--inverted? WAVE"
+        error "usage: edges.tcl --info INFO ?--prefix P? ?--load OHMS? ?--errors? ?--jitter? ?--inverted? WAVE"
     }
     set settings [wave::read_info $info]
     foreach key {tbit tstart settling} {
@@ -295,6 +316,10 @@ proc edges::main {arguments} {
         puts "${prefix}one_width_ps = [format %.2f [expr {1e12 * $one}]]"
         puts "${prefix}zero_width_ps = [format %.2f [expr {1e12 * $zero}]]"
         puts "${prefix}dcd_ps = [format %.2f [expr {1e12 * abs($one - $zero)}]]"
+    }
+    if {$jitter} {
+        set spread [edges::crossing_spread $streamed $bits $tbit $tstart $settling $base $top]
+        puts "${prefix}ddj_ps = [format %.2f [expr {1e12 * $spread}]]"
     }
 }
 

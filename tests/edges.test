@@ -100,6 +100,31 @@ tcltest::test dcd_wide_zeros {zeros 20 ps wider than ones} -body {
     list [near [figure $text dcd_ps] 20.0 0.05] [near [figure $text one_width_ps] 790.0 0.002] [near [figure $text zero_width_ps] 810.0 0.002]
 } -result {1 1 1}
 
+tcltest::test ddj_clean {equal edges on the bit grid give no spread} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --jitter [file join $cases prbs_clean.txt]]
+    expr {[figure $text ddj_ps] < 0.5}
+} -result 1
+
+tcltest::test ddj_one_late {one edge 30 ps late} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --jitter [file join $cases prbs_edge_late.txt]]
+    near [figure $text ddj_ps] 30.0 0.03
+} -result 1
+
+tcltest::test ddj_late_early {an edge 20 ps late before one 10 ps early} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --jitter [file join $cases prbs_edges_late_early.txt]]
+    near [figure $text ddj_ps] 30.0 0.03
+} -result 1
+
+tcltest::test ddj_early_late {an edge 10 ps early before one 20 ps late} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --jitter [file join $cases prbs_edges_early_late.txt]]
+    near [figure $text ddj_ps] 30.0 0.03
+} -result 1
+
+tcltest::test ddj_wide_ones {ones 20 ps wider than zeros move each edge 5 ps off the grid, a spread of 10 ps} -body {
+    set text [run_edges --info [file join $cases prbs_info.txt] --jitter [file join $cases prbs_wide_ones.txt]]
+    near [figure $text ddj_ps] 10.0 0.05
+} -result 1
+
 tcltest::test polarity {the wrong polarity fails every bit} -body {
     set text [run_edges --info [file join $cases prbs_info.txt] --errors [file join $cases prbs_clean.txt]]
     figure $text bit_errors

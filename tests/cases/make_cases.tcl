@@ -94,7 +94,7 @@ proc stream_samples {steps duration} {
     return $lines
 }
 
-proc stream_wave {bits tbit flip {delay 0.0} {early 0.0}} {
+proc stream_wave {bits tbit flip {delay 0.0} {early 0.0} {moved {}}} {
     set steps {}
     set level 0
     for {set index 0} {$index < [llength $bits]} {incr index} {
@@ -104,6 +104,9 @@ proc stream_wave {bits tbit flip {delay 0.0} {early 0.0}} {
         }
         set target [expr {$bit ? 0.2 : 0.8}]
         set shift [expr {$bit ? -$early / 2 : $early / 2}]
+        if {[dict exists $moved $index]} {
+            set shift [expr {$shift + [dict get $moved $index]}]
+        }
         lappend steps [list [expr {$index * $tbit + 1e-9 + $delay + $shift}] $target 60e-12]
     }
     return [stream_samples $steps [expr {[llength $bits] * $tbit + 2e-9 + $delay}]]
@@ -118,6 +121,11 @@ write_file [file join $folder prbs_late.txt] [stream_wave $bits $tbit -1 [expr {
 # Same stream with ones 20 ps wider than zeros, and the reverse
 write_file [file join $folder prbs_wide_ones.txt] [stream_wave $bits $tbit -1 0.0 10e-12]
 write_file [file join $folder prbs_wide_zeros.txt] [stream_wave $bits $tbit -1 0.0 -10e-12]
+
+# Same stream with single edges moved off the bit grid (bits 60 and 90 both start an edge)
+write_file [file join $folder prbs_edge_late.txt] [stream_wave $bits $tbit -1 0.0 0.0 {60 30e-12}]
+write_file [file join $folder prbs_edges_late_early.txt] [stream_wave $bits $tbit -1 0.0 0.0 {60 20e-12 90 -10e-12}]
+write_file [file join $folder prbs_edges_early_late.txt] [stream_wave $bits $tbit -1 0.0 0.0 {60 -10e-12 90 20e-12}]
 
 # Same stream whose level creeps toward its target over each run, as after a
 # lossy line. Position p in a run sits 0.06 exp(-p) V short of 0.2 V (one) or

@@ -14,7 +14,7 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
             ▲ CODE[5:0], CALEN           strongarm (RREF vs VREF) ──► CMP ──► cal_sar (SystemVerilog) ──┘
 ```
 
-While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit about 0.4 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
+While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit 0.47 to 0.65 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
 
 ## Files
 
@@ -23,12 +23,14 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 | spice/ | one hand-written subcircuit a block: predriver, outpair, replica, opamp, dac, strongarm, the drawn core (outpair and replica), and the top level rasdrv |
 | layout/core.tcl | Magic script that draws the core from the PDK's device generators |
 | rtl/cal_sar.sv | calibration logic; rtl/cal_sar_cosim.sv wraps it for ngspice's d_cosim |
-| bench/ | ngspice testbenches (link, startup, core, and block benches under bench/block), the command benches of bench/cal.tcl (cal and drift, and s22 and stability, which run the calibration transient cal.sp first and then their small-signal deck s22.sp or stability.sp at the code that the logic found; cal_op.sp holds the static operating points), the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
-| scripts/ | the signoff runner that prints the open items and check times, the finger merge of the extracted core (merge_fingers.tcl), and the layout picture (layout_png.py) |
+| model/rasdrv_out.va | Verilog-A model of the output stage for OpenVAF |
+| flow/ | the stock OpenROAD flow's configuration and constraints for cal_sar on sky130hd |
+| bench/ | ngspice testbenches (link, startup, core, and block benches under bench/block), the command benches of bench/cal.tcl (cal and drift, and s22 and stability, which run the calibration transient cal.sp first and then their small-signal deck s22.sp or stability.sp at the code that the logic found; cal_op.sp holds the static operating points), the model bench of bench/cal.tcl (model.sp on the transistors, model_run.sp on the Verilog-A model), the logic's Icarus testbenches under bench/logic with their runner logic.tcl, the load, the PRBS7 source and its writer, and the measurement scripts edges.tcl, s22.tcl and figures.tcl |
+| scripts/ | the signoff runner that prints the open items and check times, the finger merge of the extracted core (merge_fingers.tcl), the layout picture (layout_png.py), the flow script (flow.tcl), the model records (records.tcl) and the datasheet curves (plots.py) |
 | tests/ | tests of the measurement scripts and the finger merge; tests/cases/make_cases.tcl writes their input waveforms into build/ when the tests run |
 | tests/faults/ | deliberate test bugs that signoff plants in a copy of the project |
 | signoff/ | the signoff configurations of the driver (rasdrv.toml) and of the drawn core (core.toml), the locked limits, and the list of open items (signoff/pending) |
-| doc/ | design review table, design notes and the picture of the core's layout |
+| doc/ | datasheet, model records, design review table, design notes, and the pictures of the curves and of the core's layout |
 
 ## Pins
 
@@ -47,7 +49,7 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 
 ## Getting started
 
-You need the tools of this project's machine image: ngspice 45, Icarus Verilog, Magic, Netgen, the KLayout Python module ($PYTHON_EXE), Tcl 8.6 with tcllib, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make` builds the calibration logic, draws the core (`make layout`, into build/layout), extracts it (`make extracted`) and runs the link testbench at the typical corner, printing its figures. `make picture` redraws doc/core_layout.png from the layout. `make test` runs the script tests and then `signoff run` whole on signoff/core.toml and on signoff/rasdrv.toml, prints signoff/pending and the time of each check, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what it needs and runs `make test`.
+You need the tools of this project's machine image: ngspice 45, Icarus Verilog, Magic, Netgen, the KLayout Python module ($PYTHON_EXE), Tcl 8.6 with tcllib, GNU make, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make` builds the calibration logic, draws the core (`make layout`, into build/layout), extracts it (`make extracted`) and runs the link testbench at the typical corner, printing its figures. `make picture` redraws doc/core_layout.png from the layout. `make model` compiles the Verilog-A model with OpenVAF into build/model, and `make flow` runs the stock OpenROAD flow on the calibration logic into build/flow. `make records` runs the model testbench at every corner and then the records that are too long for CI on the model, into doc/records.md, and `make plots` redraws the datasheet's curves (it installs matplotlib into a virtual environment under build/). `make test` runs the script tests and then `signoff run` whole on signoff/core.toml and on signoff/rasdrv.toml, prints signoff/pending and the time of each check, and fails on SIGNOFF FAIL or ERROR. CI runs `.ci/run`, which installs what it needs and runs `make test`.
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds each unmet row with its best figure and each part not built yet.
 

@@ -295,3 +295,13 @@ The reset state holds the one state at code 32. With the servo in control the fo
 The master went back to 28 um and the p-wells now take 18 units (2.25 for the replica follower). At the data balance the servo's crossover at ss_cold rose from 23 to 33 kHz (CI run of 13582b2) to 73 to 80 kHz, with 70 degrees of margin (stability bench, build/work/a_stability_ss_cold). The bias is 0.59 V in the zero state and 0.65 V in the one state at ss_cold, where the PMOS units lose part of their current in the zero state with PWELL 90 mV below VDD. At 85 C the source junction clamps the bias near 0.47 to 0.48 V and takes 4.4 to 6.8 uA of the units' current, and the kit's vertical NPN copy carries 0.01 to 0.025 uA (s22 bench). The start-up bench at ss_cold reads 15.1 us (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`, build/work/a_start_ss_cold), and |S22| at the code reads -14.3, -13.8, -13.1 and -13.4 dB at tt, ss_cold, ss_hot and ff_hot (s22 bench, build/work/a_s22_X, extracted core). The cost is at 6 LSB above the code in the one state at ss_cold, -11.8 dB against -13.5 dB with 12 units, because the state-dependent bias lets the follower carry 1.34 mA in the one state and 1.20 mA in the zero state at the data balance. That row was already open at ff_hot (-11.1 dB) and stays in signoff/pending.
 
 Two other widths of the master were tried first. With 24 um (copy switches 5.9 um) code 32 gives the tail about 12.9 mA at ss_cold, and the start-up bench settles in 13.6 us with 12 units (build/work/z3_start). The codes then move down by five to eight, and the CI run of 4b0c3fa missed s22 at ff_hot (-11.78 dB against -13.47 dB), where code 7 landed the tail at 12.07 mA instead of 11.85 mA. The one state's port at ff_hot is nearly real (about 30 ohm from 10 MHz to 1 GHz), the parallel of the follower's 1/gm and the on switch's output resistance 72 mV above its saturation voltage, so a few percent more tail current costs well over a dB there.
+
+## Output-stage model
+
+The Verilog-A model (model/rasdrv_out.va, compiled by OpenVAF through `make model`) describes the output stage from DIN to OUT. DIN is sliced at half the supply. The switch chain is one pole (tau_switch), and the replica node a second pole behind it (tau_replica). The on switch sinks itail, and the follower drives OUT from its level vzero - gain x vrep x (replica) through rout, with cout at OUT. The model has no delay, because OpenVAF's absdelay gives wrong results.
+
+The model testbench (`tclsh bench/cal.tcl model`) calibrates as the cal testbench does, holds KNOB at the data-averaged balance and takes the parameters from the transistor blocks at the code found: itail from the dummy's current in the zero state, vrep from the replica node's step, rout and cout from the pad admittance at 20 and 300 MHz with the load's current taken off, the follower's open-circuit gain at 20 MHz from a current driven into the replica node, and the two poles from the 20-80% times of GP and of the replica node. It then runs the transistors and the model on the same PRBS7 stream (20 settling bits and one period) and compares the load step read by bench/edges.tcl at the ends of the longest runs.
+
+The first version took the follower's gain as one, and its load step read 12.32 mA against the transistors' 11.22 mA at tt, 9.8% high (model testbench at tt, build/work/m_model_tt, with the parameters fitted by hand from its block runs). The followers' p-wells are held by their 40 kohm resistors and their junction capacitance, so under data each p-well sits at its average while the source steps by 0.6 V, and the body effect takes the follower's gain from the replica node to 0.77 to 0.87 (follower_gain). With the gain measured and used, the model's swing at the far end lies within 0.5 to 4.0% of the transistors' at the four corners (`signoff sim signoff/rasdrv.toml model --corner X`, build/work/m2_model_X, extracted core). The same gain below one is why the replica swing was set to 0.64 V, and why the link testbench's load step under data reads 6 to 8% below the static im (signoff/pending, load_step).
+
+The worst agreement is at ss_cold (3.97%), where the p-well bias differs by 50 mV between the states and the port reads 35 ohm with the p-well held. The model has one gain and one output resistance for both states, which it takes as the mean of the two. Its far-end edges read 105 to 111 ps for both rise and fall, where the transistors read 121 to 128 ps rising and 103 ps falling, and its data-dependent jitter is 7.1 to 8.3 ps against 11.5 to 15.6 ps for the transistors on the same stream, so the model's ddj row is an estimate that runs low.
