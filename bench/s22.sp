@@ -61,7 +61,8 @@ rfar far vttboard 50
 ebase npnbase 0 xdut.pwell 0 1
 eemitter npnemitter 0 out 0 1
 vnpn vdd npncollector 0
-xnpn npncollector npnbase npnemitter 0 sky130_fd_pr__npn_05v5_W1p00L1p00 mult=38
+* The kit's mult only scales the device's mismatch, so m sets the area.
+xnpn npncollector npnbase npnemitter 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=40
 
 * Inject the test current at the package node
 iport 0 pkg dc 0 ac 1

@@ -87,16 +87,26 @@ proc run_model {folder pairs bitrate} {
     return [figures::parse $text]
 }
 
+# Start a table under its heading, and mark a corner whose runs failed
+proc table {title columns} {
+    upvar lines lines
+    lappend lines "" "## $title" ""
+    lappend lines "| [join $columns " | "] |"
+    lappend lines "|[string repeat ---| [llength $columns]]"
+}
+proc failed_row {corner columns reason} {
+    return "| $corner | failed: $reason[string repeat " |" [expr {$columns - 2}]] |"
+}
+
 # Write the records
 set lines {}
 lappend lines "# Output-stage model records" ""
 lappend lines "Written by scripts/records.tcl (make records) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; do not edit. Each corner's model takes its parameters from that corner's model testbench (calibration transient, then the transistor blocks with the extracted core at the code found), and the rows below are runs of the Verilog-A model alone, so they are model figures." ""
-lappend lines "## Parameters and agreement" ""
-lappend lines "| Corner | Code | itail (mA) | vrep (mV) | gain | rout (ohm) | tau_switch (ps) | tau_replica (ps) | swing, transistors (mV) | swing, model (mV) | swing error (%) |"
-lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+set columns {Corner Code {itail (mA)} {vrep (mV)} gain {rout (ohm)} {tau_switch (ps)} {tau_replica (ps)} {swing, transistors (mV)} {swing, model (mV)} {swing error (%)}}
+table "Parameters and agreement" $columns
 foreach corner $corners {
     if {[dict exists $failures $corner]} {
-        lappend lines "| $corner | failed: [dict get $failures $corner] ||||||||||"
+        lappend lines [failed_row $corner [llength $columns] [dict get $failures $corner]]
         continue
     }
     set pairs [dict get $parameters $corner]
@@ -106,19 +116,18 @@ foreach corner $corners {
     }
     lappend lines "$row |"
 }
-lappend lines "" "## PRBS7 at two bit rates" ""
-lappend lines "| Corner | Bit rate | Rise (ps) | Fall (ps) | Duty-cycle distortion (ps) | Data-dependent jitter (ps) | Bit errors |"
-lappend lines "|---|---|---|---|---|---|---|"
+set columns {Corner {Bit rate} {Rise (ps)} {Fall (ps)} {Duty-cycle distortion (ps)} {Data-dependent jitter (ps)} {Bit errors}}
+table "PRBS7 at two bit rates" $columns
 foreach corner $corners {
     if {![dict exists $parameters $corner]} {
-        lappend lines "| $corner | | failed: [dict get $failures $corner] |||||"
+        lappend lines [failed_row $corner [llength $columns] [dict get $failures $corner]]
         continue
     }
     set folder [file join $work $corner spec model $corner]
     foreach bitrate {1.25e9 2.5e9} {
         set label "[expr {$bitrate / 1e9}] Gb/s"
         if {[catch {run_model $folder [dict get $parameters $corner] $bitrate} figures]} {
-            lappend lines "| $corner | $label | failed: [string range $figures 0 200] ||||"
+            lappend lines [failed_row "$corner | $label" [expr {[llength $columns] - 1}] [string range $figures 0 200]]
             continue
         }
         set row "| $corner | $label"
@@ -130,13 +139,13 @@ foreach corner $corners {
 }
 
 # Load step over every code, from the model's own equation with the DAC's line
+set columns {Corner {Code 0 (mA)} {Code 63 (mA)} {LSB (uA)} {At the calibrated code (mA)} {Codes within 11.4 to 12.6 mA}}
 lappend lines "" "## Load step over every code" ""
 lappend lines "The tail current is taken as a straight line through the DAC's two ends (transistors, zero state), and the model's step of the far-end current under data is (itail x rout + gain x vrep) / (rout + 51.31 ohm), where 51.31 ohm is the termination with the line's and the bond wire's resistance. The calibrated code is marked." ""
-lappend lines "| Corner | Code 0 (mA) | Code 63 (mA) | LSB (uA) | At the calibrated code (mA) | Codes within 11.4 to 12.6 mA |"
-lappend lines "|---|---|---|---|---|---|"
+lappend lines "| [join $columns " | "] |" "|[string repeat ---| [llength $columns]]"
 foreach corner $corners {
     if {![dict exists $parameters $corner]} {
-        lappend lines "| $corner | failed: [dict get $failures $corner] |||||"
+        lappend lines [failed_row $corner [llength $columns] [dict get $failures $corner]]
         continue
     }
     set pairs [dict get $parameters $corner]

@@ -395,8 +395,8 @@ xrboot VDD NBOOT VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm for 20 uA
 xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same diode as NB
 
 * p-well bias of the followers
-xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=2 nf=18 ad=20.88 as=23.2 pd=149.22 ps=165.8 $ eighteen units, 0.65 V at ss_cold, the source junction clamps it near 0.45 V when hot
-xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1/8 of xpwell into eight times the resistance
+xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units, keeps 130 mV of Vsd in the zero state at ss_cold
+xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two of the same unit fingers, exactly 1/8 of xpwell
 
 * follower bias NF, PTAT cell and reference share
 * The followers run in moderate inversion, where a PTAT bias overshoots the

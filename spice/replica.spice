@@ -55,7 +55,7 @@ xrdiode RDRN TR VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=4 ad=17.4 as=26.1
 xcff RN S1N sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, charge for the RN step
 xcbal VDD S1P sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps S1P and S1N loads equal
 
-* Main follower in deep n-well, p-well 0.5 to 0.65 V above the source
+* Main follower in deep n-well, p-well 0.45 to 0.58 V above the source
 * The gate resistor adds inductance at OUT, which cancels the saturated
 * switch's capacitance in the one state.
 xrgf RN RG VSS sky130_fd_pr__res_high_po_5p73 l=5.85 $ 450 ohm, about 3 nH more with Cgs/gm
@@ -69,7 +69,7 @@ xmrf VDD RGR SR PWELLR sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd
 
 * P-well bias resistors
 * The p-well current comes from the DAC's PMOS units, so the bias is a ratio of like resistors.
-xrpw PWELL OUT VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ 40 kohm, 0.6 V at 15 uA until the source junction clamps it
+xrpw PWELL OUT VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ 40 kohm, 0.55 V at 14 uA until the source junction clamps it
 xrpwr1 PWELLR pwr1 VSS sky130_fd_pr__res_high_po_0p35 l=35.4 $ eight units at an eighth of the current
 xrpwr2 pwr1 pwr2 VSS sky130_fd_pr__res_high_po_0p35 l=35.4
 xrpwr3 pwr2 pwr3 VSS sky130_fd_pr__res_high_po_0p35 l=35.4

@@ -14,7 +14,7 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
             ▲ CODE[5:0], CALEN           strongarm (RREF vs VREF) ──► CMP ──► cal_sar (SystemVerilog) ──┘
 ```
 
-While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit 0.47 to 0.65 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
+While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit 0.45 to 0.58 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
 
 ## Files
 
@@ -32,20 +32,9 @@ While CALEN is high the predriver holds the one state, so the tail is calibrated
 | signoff/ | the signoff configurations of the driver (rasdrv.toml) and of the drawn core (core.toml), the locked limits, and the list of open items (signoff/pending) |
 | doc/ | datasheet, model records, design review table, design notes, and the pictures of the curves and of the core's layout |
 
-## Pins
+## Pins and datasheet
 
-| Pin | Direction | Function |
-|---|---|---|
-| DIN | in | CMOS data, 0 to VDD |
-| OUT | out | driver output to the bond wire |
-| VTT | supply | return of the dummy resistor, 0.93 V board rail, the same as the far-end termination's rail; every testbench sets it from one `.param vtt` default |
-| VREF | in | 0.9 V calibration reference |
-| RREF | out | external 600 ohm reference resistor to VSS |
-| CLK | in | 50 MHz calibration clock |
-| CMP | out | comparator decision to the calibration logic |
-| CODE5 to CODE0 | in | DAC code from the calibration logic |
-| CALEN | in | calibration enable from the calibration logic; while it is high DIN is ignored and the output holds the one state |
-| VDD, VSS | supply | 1.62 to 1.98 V core supply and ground |
+The pins, operating conditions, electrical characteristics, typical curves and the model's parameters are in the datasheet, doc/datasheet.md.
 
 ## Getting started
 

@@ -209,7 +209,7 @@ The CI run of 2026-12-22 (`.ci/run`, extracted core with the other blocks as sch
 
 ## Saturated switch on a regulated rail
 
-The output switches are now 960/0.18 um each side over eight 480/0.5 um tail units, and the tail node is held at 0.10 V by the rail loop, so the on switch runs saturated and acts as the tail's cascode. VTT is 0.93 V in every testbench. The rail op-amp (the fourth opamp instance, ccw=150) compares TAILF with VRAIL, two of eighteen equal segments of the reference divider, and drives the gate PG of a 500 um PMOS that feeds VPR, the rail of the predriver's last stage. The followers' p-wells sit 0.47 to 0.65 V above their sources (18 DAC units into 36 kohm, 2.25 units into 290 kohm for the replica follower, first 12 units, see the start-up section below), the sinks take NF, a bias that rises with temperature, and the replica swing is 0.64 V, where the followers carry about the same current in both states.
+The output switches are now 960/0.18 um each side over eight 480/0.5 um tail units, and the tail node is held at 0.10 V by the rail loop, so the on switch runs saturated and acts as the tail's cascode. VTT is 0.93 V in every testbench. The rail op-amp (the fourth opamp instance, ccw=150) compares TAILF with VRAIL, two of eighteen equal segments of the reference divider, and drives the gate PG of a 500 um PMOS that feeds VPR, the rail of the predriver's last stage. The followers' p-wells sit 0.45 to 0.58 V above their sources (16 DAC units into 36 kohm, 2 units into 290 kohm for the replica follower, after 12 and then 18 units, see the start-up section below), the sinks take NF, a bias that rises with temperature, and the replica swing is 0.64 V, where the followers carry about the same current in both states.
 
 The port impedance at the package node, as the s22 testbench writes it (zero and one state, KNOB at the data-averaged balance, extracted core). Before is the drawn core at VTT = 0.82 V with the switch in triode (`signoff sim signoff/rasdrv.toml s22`, run of 2026-12-23 02:08), after is this design (`signoff sim signoff/rasdrv.toml s22 --corner X`, runs in build/work/u_s22_X, made before the master diode's drain copy of the drift note below moved the codes by up to 8).
 
@@ -290,9 +290,12 @@ The reset state holds the one state at code 32. With the servo in control the fo
 | 12 units, 432 TR units (Vrep 11.6 mV lower) | 0.64 V, still moving | not settled |
 | 15 units | 0.71 V, still moving | not settled |
 | 18 units | 0.76 V | 15.1 us |
+| 16 units, replica from two unit fingers | | 14.1 us |
 | 21 units | 0.81 V | 12.9 us |
 
-The master went back to 28 um and the p-wells now take 18 units (2.25 for the replica follower). At the data balance the servo's crossover at ss_cold rose from 23 to 33 kHz (CI run of 13582b2) to 73 to 80 kHz, with 70 degrees of margin (stability bench, build/work/a_stability_ss_cold). The bias is 0.59 V in the zero state and 0.65 V in the one state at ss_cold, where the PMOS units lose part of their current in the zero state with PWELL 90 mV below VDD. At 85 C the source junction clamps the bias near 0.47 to 0.48 V and takes 4.4 to 6.8 uA of the units' current, and the kit's vertical NPN copy carries 0.01 to 0.025 uA (s22 bench). The start-up bench at ss_cold reads 15.1 us (`signoff sim signoff/rasdrv.toml startup --corner ss_cold`, build/work/a_start_ss_cold), and |S22| at the code reads -14.3, -13.8, -13.1 and -13.4 dB at tt, ss_cold, ss_hot and ff_hot (s22 bench, build/work/a_s22_X, extracted core). The cost is at 6 LSB above the code in the one state at ss_cold, -11.8 dB against -13.5 dB with 12 units, because the state-dependent bias lets the follower carry 1.34 mA in the one state and 1.20 mA in the zero state at the data balance. That row was already open at ff_hot (-11.1 dB) and stays in signoff/pending.
+The master went back to 28 um and the p-wells first took 18 units (2.25 for the replica follower, commit 605d61f). At the data balance the servo's crossover at ss_cold rose from 23 to 33 kHz (CI run of 13582b2) to 73 to 80 kHz, with 70 degrees of margin (stability bench, build/work/a_stability_ss_cold), and the start-up bench at ss_cold read 15.1 us. A review of that bias (design review, R51 to R55) found two faults. The 18 PMOS units kept only 86 mV of Vsd in the zero state at ss_cold and lost 9% of their current there, so the bias read 0.59 V in the zero state and 0.65 V in the one state, and the replica's source was one 18 um finger against eighteen 8 um fingers, which put the main p-well 21 to 42 mV above the replica's. Through the body effect the main follower then carried 27% more than the replica's density at ss_cold, and s22 at 6 LSB above the code read -11.8 dB there.
+
+The bias now comes from 16 units, and the replica's from two of the same unit fingers. At ss_cold the followers carry 1.012 mA in the zero state and 0.990 mA in the one state (cal bench, build/work/u_cal_ss_cold), the start-up bench settles in 14.1 us (build/work/u_startup_ss_cold), the servo keeps 67.5 degrees there, and the s22 bench reads -14.4 dB at tt and -13.6 dB at ff_hot at the code, with -12.6 and -11.2 dB at 6 LSB above it (`signoff sim signoff/rasdrv.toml BENCH --corner X`, extracted core). At 85 C the source junction clamps the bias near 0.45 V. The ff_hot off-code row stays in signoff/pending.
 
 Two other widths of the master were tried first. With 24 um (copy switches 5.9 um) code 32 gives the tail about 12.9 mA at ss_cold, and the start-up bench settles in 13.6 us with 12 units (build/work/z3_start). The codes then move down by five to eight, and the CI run of 4b0c3fa missed s22 at ff_hot (-11.78 dB against -13.47 dB), where code 7 landed the tail at 12.07 mA instead of 11.85 mA. The one state's port at ff_hot is nearly real (about 30 ohm from 10 MHz to 1 GHz), the parallel of the follower's 1/gm and the on switch's output resistance 72 mV above its saturation voltage, so a few percent more tail current costs well over a dB there.
 
@@ -302,6 +305,6 @@ The Verilog-A model (model/rasdrv_out.va, compiled by OpenVAF through `make mode
 
 The model testbench (`tclsh bench/cal.tcl model`) calibrates as the cal testbench does, holds KNOB at the data-averaged balance and takes the parameters from the transistor blocks at the code found: itail from the dummy's current in the zero state, vrep from the replica node's step, rout and cout from the pad admittance at 20 and 300 MHz with the load's current taken off, the follower's open-circuit gain at 20 MHz from a current driven into the replica node, and the two poles from the 20-80% times of GP and of the replica node. It then runs the transistors and the model on the same PRBS7 stream (20 settling bits and one period) and compares the load step read by bench/edges.tcl at the ends of the longest runs.
 
-The first version took the follower's gain as one, and its load step read 12.32 mA against the transistors' 11.22 mA at tt, 9.8% high (model testbench at tt, build/work/m_model_tt, with the parameters fitted by hand from its block runs). The followers' p-wells are held by their 40 kohm resistors and their junction capacitance, so under data each p-well sits at its average while the source steps by 0.6 V, and the body effect takes the follower's gain from the replica node to 0.77 to 0.87 (follower_gain). With the gain measured and used, the model's swing at the far end lies within 0.5 to 4.0% of the transistors' at the four corners (`signoff sim signoff/rasdrv.toml model --corner X`, build/work/m2_model_X, extracted core). The same gain below one is why the replica swing was set to 0.64 V, and why the link testbench's load step under data reads 6 to 8% below the static im (signoff/pending, load_step).
+The first version took the follower's gain as one, and its load step read 12.32 mA against the transistors' 11.22 mA at tt, 9.8% high (model testbench at tt, build/work/m_model_tt, with the parameters fitted by hand from its block runs). The followers' p-wells are held by their 40 kohm resistors and their junction capacitance, so under data each p-well sits at its average while the source steps by 0.6 V, and the body effect takes the follower's gain from the replica node to 0.77 to 0.87 (follower_gain). With the gain measured and used, the model's swing at the far end lay within 0.5 to 4.0% of the transistors' at the four corners with the 18-unit p-well bias (`signoff sim signoff/rasdrv.toml model --corner X`, build/work/m2_model_X, extracted core), and lies within 0.4 to 2.8% with the 16-unit bias (`make records`, doc/records.md). The same gain below one is why the replica swing was set to 0.64 V, and why the link testbench's load step under data reads 6 to 8% below the static im (signoff/pending, load_step).
 
-The worst agreement is at ss_cold (3.97%), where the p-well bias differs by 50 mV between the states and the port reads 35 ohm with the p-well held. The model has one gain and one output resistance for both states, which it takes as the mean of the two. Its far-end edges read 105 to 111 ps for both rise and fall, where the transistors read 121 to 128 ps rising and 103 ps falling, and its data-dependent jitter is 7.1 to 8.3 ps against 11.5 to 15.6 ps for the transistors on the same stream, so the model's ddj row is an estimate that runs low.
+The worst agreement is at ss_cold (2.8%), where the follower's gain under data is lowest (0.78). The model has one gain and one output resistance for both states, which it takes as the mean of the two. Its far-end edges read 105 to 110 ps for both rise and fall, where the transistors read 120 to 127 ps rising and 102 to 104 ps falling, and its data-dependent jitter is 7.0 to 7.3 ps against 11.4 to 14.7 ps for the transistors on the same stream (doc/records.md), so the model's ddj row is an estimate that runs low.
