@@ -44,7 +44,7 @@ You need the tools of this project's machine image: ngspice 45, Icarus Verilog, 
 
 ## Operating notes
 
-Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 15.1 us (start-up bench at ss_cold, CI run of 605d61f), and a calibration that starts before it has settled lands up to about 3 LSB off. Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
+Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 14.1 us (start-up bench at ss_cold, CI run of 822bc5a), and a calibration that starts before it has settled lands up to about 3 LSB off. Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
 
 ## Layout
 
@@ -54,35 +54,42 @@ The core (output pair, replica, followers, sinks, knob, sense unit and cascode, 
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 605d61f on 2026-12-23 in a fresh clone with an empty HOME (`make test`, which ran `signoff run` on signoff/core.toml and signoff/rasdrv.toml). It ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the driver: every row that failed is listed in signoff/pending, so the driver is not signed off. Each row names its testbench. The core row is measured on Magic's extraction of the drawn core. Every row of the driver is measured with the extracted core (capacitance only, parallel fingers merged) and the other blocks (predriver, op-amps, DAC, comparator) as schematics, which have no layout, so signoff labels these figures schematic.
+The figures below come from the `.ci/run` of commit 822bc5a on 2026-12-23 in a fresh clone with an empty HOME (`make test`, which ran `signoff run` on signoff/core.toml and signoff/rasdrv.toml). It ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the driver: the one row that failed, S22 at 6 LSB above the code at ff_hot, is listed in signoff/pending, so the driver is not signed off. Each row names its testbench. The core row is measured on Magic's extraction of the drawn core. Every row of the driver is measured with the extracted core (capacitance only, parallel fingers merged) and the other blocks (predriver, op-amps, DAC, comparator) as schematics, which have no layout, so signoff labels these figures schematic. The model rows compare the Verilog-A model with those transistors at the same corner.
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | edge of the core alone, extracted (core) | 180 ps | 141.6 | 133.5 | 158.1 | 168.9 | met |
 | PRBS7 bit errors (link) | 0 | 0 | 0 | 0 | 0 | met |
-| rise 20-80% at the load (link) | 180 ps | 123.1 | 128.0 | 129.1 | 117.8 | met |
-| fall 20-80% at the load (link) | 180 ps | 96.1 | 101.2 | 102.2 | 96.3 | met |
+| rise 20-80% at the load (link) | 180 ps | 122.6 | 124.9 | 128.7 | 117.5 | met |
+| fall 20-80% at the load (link) | 180 ps | 95.9 | 95.5 | 101.5 | 95.6 | met |
 | lock (link) | 64 cycles | 57 | 57 | 57 | 57 | met |
 | supply current, PRBS7 (link) | 48 mA at tt | 33.7 | | | | met |
-| worst \|S22\|, both states (s22) | -12 dB | -14.3 | -13.8 | -13.1 | -13.4 | met |
-| modulation current after calibration (cal) | 11.4 to 12.6 mA | 11.98 | 11.79 | 12.06 | 11.86 | met |
-| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.94 to 12.12 | 11.71 to 11.92 | | | met |
-| servo phase margin (stability) | 55 deg | 64.3 | 70.2 | 73.2 | 63.5 | met |
-| other loops' phase margin, rail loop included (stability) | 55 deg | 69.9 | 70.1 | 67.9 | 68.2 | met |
-| settling after a supply ramp (startup) | 20 us | 8.7 | 15.1 | 8.8 | 6.4 | met |
-| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 122.4 | | | | missed |
+| worst \|S22\|, both states (s22) | -12 dB | -14.4 | -14.2 | -13.0 | -13.6 | met |
+| modulation current after calibration (cal) | 11.4 to 12.6 mA | 11.97 | 11.93 | 12.05 | 11.85 | met |
+| modulation current, five seeds (cal) | 11.4 to 12.6 mA | 11.93 to 12.12 | 11.83 to 12.05 | | | met |
+| servo phase margin (stability) | 55 deg | 63.8 | 67.5 | 73.2 | 63.3 | met |
+| other loops' phase margin, rail loop included (stability) | 55 deg | 70.0 | 70.1 | 67.9 | 68.2 | met |
+| settling after a supply ramp (startup) | 20 us | 8.6 | 14.1 | 8.8 | 6.4 | met |
+| swing of the model against the transistors (model) | 5% | 0.40 | 2.81 | 1.48 | 0.43 | met |
+| failures of the logic's testbench (logic) | 0 | 0 | | | | met |
+| outputs unknown after reset (logic) | 0 | 0 | | | | met |
+| setup slack at the slow corner, 5% derate (flow) | 0 ns | 9.30 | | | | met |
+| hold slack at the fast corner, 5% derate (flow) | 0 ns | 0.24 | | | | met |
+| routing violations (flow) | 0 | 0 | | | | met |
+| rise at 2.5 Gb/s (link, stretch) | 100 ps at tt | 122.1 | | | | missed |
+| data-dependent jitter of the model on PRBS7 (model, stretch) | 25 ps | 7.2 | 7.2 | 7.0 | 7.3 | met |
 
-The DRC of the core shows no error and its LVS matches. The project's own rows, from the plan's repairs, in the same run:
+The DRC of the core shows no error and its LVS matches. The four planted faults (servo compensation, twice; eleven TR lines left out; the trial bit on the wrong comparator polarity) were each caught. The project's own rows, from the plan's repairs, in the same run:
 
 | Row (testbench) | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| lowest current after a temperature move (drift) | 11.4 mA | 11.80 | 11.75 | 11.85 | 11.68 | met |
-| highest current after a temperature move (drift) | 12.6 mA | 12.20 | 12.01 | 12.13 | 12.02 | met |
+| lowest current after a temperature move (drift) | 11.4 mA | 11.79 | 11.74 | 11.85 | 11.68 | met |
+| highest current after a temperature move (drift) | 12.6 mA | 12.26 | 12.16 | 12.28 | 12.05 | met |
 | code found (cal) | 1 to 62 | 25 | 33 | 39 | 15 | met |
 | code with DIN high less code with DIN low (cal) | 1 LSB | 0 | 0 | 0 | 0 | met |
 | SDRN against TAILF at the first decision (cal) | 10 mV | -0.2 | -0.3 | -0.1 | 0.0 | met |
 | tail against eight sense units, ratio_error_pct (cal) | 1% at tt | 0.18 | | | | met |
-| replica swing (cal) | 627.2 to 652.8 mV | 642.0 | 642.6 | 648.7 | 639.8 | met |
-| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -12.5 | -11.8 | -12.1 | -11.1 | missed |
+| replica swing (cal) | 627.2 to 652.8 mV | 641.9 | 642.4 | 648.7 | 639.7 | met |
+| worst \|S22\| at 6 LSB either side (s22) | -12 dB | -12.6 | -13.4 | -12.0 | -11.2 | missed |
 
-The design notes give the causes of the open items. The CI run took 37 minutes, because other simulations shared the 8 cores during it; signoff took 31.8 minutes for the driver's testbenches. The model, the logic's own bench and flow were not built at that commit, so their rows were listed as open.
+The design notes give the causes of the open items. The whole CI run took 27 minutes on 8 cores, of which signoff took 25.3 minutes for the driver, 20.3 of them for the testbenches and 4.9 for the planted faults.

@@ -39,22 +39,22 @@ All rows come from the `.ci/run` named in the README's Results. The driver's row
 
 | Parameter | Specification | Least | Greatest | Source |
 |---|---|---|---|---|
-| 20-80% rise at the far-end termination | 180 ps at most | 117.8 ps | 129.1 ps | link, extracted core |
-| 20-80% fall at the far-end termination | 180 ps at most | 96.1 ps | 102.2 ps | link, extracted core |
-| worst \|S22\| from 10 MHz to 1 GHz, both data states | -12 dB at most | -14.3 dB | -13.1 dB | s22, extracted core |
-| modulation current after calibration | 11.4 to 12.6 mA | 11.79 mA | 12.06 mA | cal, extracted core |
-| modulation current, five mismatch seeds at tt and ss_cold | 11.4 to 12.6 mA | 11.71 mA | 12.12 mA | cal, extracted core |
-| modulation current after a temperature move from -40 to 85 C | 11.4 to 12.6 mA | 11.68 mA | 12.20 mA | drift, extracted core |
+| 20-80% rise at the far-end termination | 180 ps at most | 117.5 ps | 128.7 ps | link, extracted core |
+| 20-80% fall at the far-end termination | 180 ps at most | 95.5 ps | 101.5 ps | link, extracted core |
+| worst \|S22\| from 10 MHz to 1 GHz, both data states | -12 dB at most | -14.4 dB | -13.0 dB | s22, extracted core |
+| modulation current after calibration | 11.4 to 12.6 mA | 11.85 mA | 12.05 mA | cal, extracted core |
+| modulation current, five mismatch seeds at tt and ss_cold | 11.4 to 12.6 mA | 11.83 mA | 12.12 mA | cal, extracted core |
+| modulation current after a temperature move from -40 to 85 C | 11.4 to 12.6 mA | 11.68 mA | 12.28 mA | drift, extracted core |
 | cycles from reset release to lock | 64 at most | 57 | 57 | link, whole circuit |
-| servo phase margin | 55 deg at least | 63.5 deg | 73.2 deg | stability |
+| servo phase margin | 55 deg at least | 63.3 deg | 73.2 deg | stability |
 | phase margin of the other loops (reference, sense cascode, rail) | 55 deg at least | 67.9 deg | 70.1 deg | stability |
-| settling after a 10 us supply ramp | 20 us at most | 6.4 us | 15.1 us | startup |
+| settling after a 10 us supply ramp | 20 us at most | 6.4 us | 14.1 us | startup |
 | supply current of VDD and VTT, PRBS7, tt | 48 mA at most | 33.7 mA | | link, extracted core |
-| swing of the model against the transistors | 5% at most | 0.5% | 4.0% | model |
-| data-dependent jitter of the model on PRBS7 (stretch) | 25 ps at most | 7.1 ps | 8.3 ps | model |
-| 20-80% rise at 2.5 Gb/s, tt (stretch) | 100 ps at most | 122.4 ps | | link, extracted core, missed |
+| swing of the model against the transistors | 5% at most | 0.40% | 2.81% | model |
+| data-dependent jitter of the model on PRBS7 (stretch) | 25 ps at most | 7.0 ps | 7.3 ps | model |
+| 20-80% rise at 2.5 Gb/s, tt (stretch) | 100 ps at most | 122.1 ps | | link, extracted core, missed |
 
-|S22| at 6 LSB above the calibrated code reads -11.1 dB at ff_hot and -11.8 dB at ss_cold in the one state, outside -12 dB, and the load step under data is 6 to 8% below the static modulation current. Both are open items of signoff/pending, with their causes in the design notes.
+|S22| at 6 LSB above the calibrated code reads -11.2 dB at ff_hot in the one state, outside -12 dB, and the load step under data is 6 to 8% below the static modulation current. Both are open items of signoff/pending, with their causes in the design notes.
 
 ## Typical curves
 
@@ -68,7 +68,7 @@ The solid lines are the zero state and the dashed lines the one state, at the co
 
 ## Start-up and calibration
 
-Hold RSTN low for at least 20 us after VDD is up. The bias and the servo settle within 15.1 us of a 10 us supply ramp at ss_cold. In reset the logic holds code 32 and CALEN high, and the output holds the one state. After RSTN rises the logic waits 32 cycles for the sense cascode, then tries six bits of four cycles each, MSB first, and keeps a bit while RREF stays below VREF. LOCK rises after 57 cycles, CALEN falls in the same cycle, which switches in the DAC's half-LSB unit, and DIN then drives the output. DIN is ignored while CALEN is high. To recalibrate, assert RSTN again for 20 us.
+Hold RSTN low for at least 20 us after VDD is up. The bias and the servo settle within 14.1 us of a 10 us supply ramp at ss_cold. In reset the logic holds code 32 and CALEN high, and the output holds the one state. After RSTN rises the logic waits 32 cycles for the sense cascode, then tries six bits of four cycles each, MSB first, and keeps a bit while RREF stays below VREF. LOCK rises after 57 cycles, CALEN falls in the same cycle, which switches in the DAC's half-LSB unit, and DIN then drives the output. DIN is ignored while CALEN is high. To recalibrate, assert RSTN again for 20 us.
 
 The logic routes with no violation on sky130hd through the stock OpenROAD flow (`make flow`). With a 5% derate its worst setup slack is 9.30 ns at the slow corner and its worst hold slack 0.24 ns at the fast corner (flow bench in the same CI run).
 
