@@ -72,7 +72,7 @@ rcode0 code0_drv code0 1k
 
 .control
 save v(calen) v(clk) v(lock) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.nf) v(xdut.knob) v(xdut.vpr)
+save v(rref) v(xdut.sdrn) v(xdut.tailf) v(xdut.xdac.ptat_p) v(xdut.knob) v(xdut.vpr)
 option temp=$&temp_cal
 tran 1n $&tstop
 
@@ -139,12 +139,11 @@ let knob_first_v = knob_first
 print knob_start_v
 print knob_first_v
 
-* Read NF at time zero as a check that the operating-point deck drew the same mismatch
-* NF comes from its bias cell alone, so both decks' operating points give the
-* same value. Later in the run the cell still drifts at -40 C, and TR follows the
-* rail through the replica diode's copy switch.
-meas tran nf_start find v(xdut.nf) at=0
-let nf_mv = 1000*nf_start
-print nf_mv
+* Read the PTAT cell at time zero as a check that the operating-point deck drew the same mismatch
+* The cell depends on no code or state, so both decks' operating points give the
+* same value, while the code moves NF.
+meas tran ptat_start find v(xdut.xdac.ptat_p) at=0
+let ptat_mv = 1000*ptat_start
+print ptat_mv
 .endc
 .end

@@ -259,14 +259,14 @@ foreach leg $legs {
         set static [run_deck $folder cal_op.sp ${name}_op.log]
 
         # Check that both decks drew the same mismatch
-        set first [figures::one $pairs nf_mv]
-        set second [figures::one $static nf_mv]
+        set first [figures::one $pairs ptat_mv]
+        set second [figures::one $static ptat_mv]
         if {abs($first - $second) > 0.5} {
-            fail "leg $name: NF reads $first mV in the transient and $second mV in the operating point"
+            fail "leg $name: the PTAT cell reads $first mV in the transient and $second mV in the operating point"
         }
         set merged {}
         foreach {key value} $pairs {
-            if {$key ne "nf_mv"} {
+            if {$key ne "ptat_mv"} {
                 lappend merged $key $value
             }
         }
@@ -357,7 +357,7 @@ proc model_bench {pairs} {
 if {[catch {
     if {$mode eq "cal"} {
         set pairs [dict get $results cal]
-        foreach name {lock_cycles code knob_start_v knob_first_v sense_error_mv vpr_drift_mv nf_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
+        foreach name {lock_cycles code knob_start_v knob_first_v sense_error_mv vpr_drift_mv ptat_mv tail_cal_ma ratio_error_pct knob_v balance_mv out_zero_v out_one_v follower_zero_ma follower_one_ma im_ma vrep_mv} {
             report $name [figures::one $pairs $name]
         }
         set code_din_one [figures::one [dict get $results din_one] code]

@@ -114,11 +114,11 @@ print ratio_error_pct
 alter vcalen dc = 0
 alter rfknob = 1m
 
-* Read NF as the check against the transient
+* Read the PTAT cell as the check against the transient
 destroy all
 op
-let nf_mv = 1000*v(xdut.nf)
-print nf_mv
+let ptat_mv = 1000*v(xdut.xdac.ptat_p)
+print ptat_mv
 
 * Measure at each temperature that settings.spice lists
 while index < measure

@@ -41,7 +41,7 @@ vcalen calen 0 {vdd}
 * Top-level wiring, each op-amp output driving its gate through a Tian probe
 xpre din calen pg gp gn s1p s1n vpr nb vdd 0 predriver
 xcore gp gn s1p s1n vpr out vtt tb tailf tr nf pwell pwellr knob casg sdrn sense outf srf vdd 0 core
-xservo srf outf drive_knob nb vdd 0 opamp
+xservo srf outf drive_knob nb vdd 0 opamp ccw=90
 xrefamp refp refn drive_refg nboot vdd 0 opamp
 xcasamp vrail sdrn drive_casg nb vdd 0 opamp ccw=56
 xrailamp tailf vrail drive_pg nb vdd 0 opamp ccw=150

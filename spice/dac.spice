@@ -398,20 +398,21 @@ xnboot NBOOT NBOOT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 xpwell PWELL pbias VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units, keeps 130 mV of Vsd in the zero state at ss_cold
 xpwellr PWELLR pbias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two of the same unit fingers, exactly 1/8 of xpwell
 
-* follower bias NF, PTAT cell and reference share
-* The followers run in moderate inversion, where a PTAT bias overshoots the
-* temperature slope that their 1/gm needs. Reference units therefore carry
-* about 56% of NF at tt, which centres 1/gm between 45 and 60 ohm. They add a
-* seventh to the gate area on pbias, so the reference settles about 0.5 us
-* later at ss_cold.
+* follower bias NF, a copy of the master and a PTAT share
+* Most of NF copies the master, so it follows the calibrated tail and not the
+* on-chip resistors, whose corner spread would move the followers' current by
+* 14% each way. The PTAT share, 30% at tt, gives the slope with temperature.
 xptat_n1 ptat_n ptat_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion at 5.6 uA
 xptat_n2 ptat_p ptat_n ptat_s VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ eight times xptat_n1, 74 mV across the resistor at tt
 xrptat0 ptat_s rptat1 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ divider segment, long for low drift at 37 mV, two for 13 kohm
 xrptat1 rptat1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
 xptat_p1 ptat_p ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cell mirror unit
 xptat_p2 ptat_n ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xptat_p1
-xpnf_ptat NF ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ twelve cell units, the PTAT share
-xpnf_ref NF pbias VDD VDD sky130_fd_pr__pfet_01v8 w=672 l=2 nf=84 ad=97.44 as=99.76 pd=696.36 ps=712.94 $ 84 reference units, the flat share
+xnftb nfd TB VSS VSS sky130_fd_pr__nfet_01v8 w=31.6 l=0.5 nf=2 ad=4.582 as=9.164 pd=32.18 ps=64.36 $ 1.13 of the master, the flat share
+xnfcas nfc VPR nfd VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.18 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ xmcopy density, drain at the master's
+xpnfd nfc nfc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ flat share mirror
+xpnfm NF nfc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ matched to xpnfd
+xpnf_ptat NF ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ seven cell units, the PTAT share
 xnf NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=58.6 ps=58.6 $ same unit as the follower sinks
 xcnf NF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against kicks from the sinks
 cw_nf NF VSS 0.1p

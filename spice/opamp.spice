@@ -24,7 +24,7 @@ xp6 OUT pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82
 
 * Compensate with a Miller cap and nulling resistor
 xrz n1 cz VSS sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, above the 4.6 kohm 1/gm of xn5 for a left-half-plane zero
-xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw} $ 13 pF by default for the servo window
+xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw} $ 13 pF by default
 
 * Hold n1 up while OUT sits at the rail
 * The clamp conducts only with OUT within about 0.1 V of VDD, so it is off in every closed loop. It keeps xn5 biased while the sense cascode is off.

@@ -12,7 +12,7 @@ xpre DIN CALEN PG GP GN S1P S1N VPR NB VDD VSS predriver
 xcore GP GN S1P S1N VPR OUT VTT TB TAILF TR NF PWELL PWELLR KNOB CASG SDRN SENSE OUTF SRF VDD VSS core
 
 * Servo, reference, sense cascode and rail amplifiers
-xservo SRF OUTF KNOB NB VDD VSS opamp
+xservo SRF OUTF KNOB NB VDD VSS opamp ccw=90
 xrefamp REFP REFN REFG NBOOT VDD VSS opamp
 xcasamp VRAIL SDRN CASG NB VDD VSS opamp ccw=56
 xrailamp TAILF VRAIL PG NB VDD VSS opamp ccw=150

@@ -308,3 +308,23 @@ The model testbench (`tclsh bench/cal.tcl model`) calibrates as the cal testbenc
 The first version took the follower's gain as one, and its load step read 12.32 mA against the transistors' 11.22 mA at tt, 9.8% high (model testbench at tt, build/work/m_model_tt, with the parameters fitted by hand from its block runs). The followers' p-wells are held by their 40 kohm resistors and their junction capacitance, so under data each p-well sits at its average while the source steps by 0.6 V, and the body effect takes the follower's gain from the replica node to 0.77 to 0.87 (follower_gain). With the gain measured and used, the model's swing at the far end lay within 0.5 to 4.0% of the transistors' at the four corners with the 18-unit p-well bias (`signoff sim signoff/rasdrv.toml model --corner X`, build/work/m2_model_X, extracted core), and lies within 0.4 to 2.8% with the 16-unit bias (`make records`, doc/records.md). The same gain below one is why the replica swing was set to 0.64 V, and why the link testbench's load step under data reads 6 to 8% below the static im (signoff/pending, load_step).
 
 The worst agreement is at ss_cold (2.8%), where the follower's gain under data is lowest (0.78). The model has one gain and one output resistance for both states, which it takes as the mean of the two. Its far-end edges read 105 to 110 ps for both rise and fall, where the transistors read 120 to 127 ps rising and 102 to 104 ps falling, and its data-dependent jitter is 7.0 to 7.3 ps against 11.4 to 14.7 ps for the transistors on the same stream (doc/records.md), so the model's ddj row is an estimate that runs low.
+
+## S22 with fast transistors at -40 C
+
+The s22 testbench with ff transistors and low passives at -40 C, a corner inside the specification's ranges that the locked corners leave out, read -9.92 to -11.36 dB in the one state at 1.62 and 1.98 V with RREF 600 and 606 ohm, and ff_hot with RREF 600 ohm read -11.95 dB (`signoff sim signoff/rasdrv.toml s22 --corner ff_hot --at temp=-40 --at vdd=1.62,1.98 --at rref=600,606`, extracted core, runs in build/work/base_ffcold and base_ffh600). At 1.98 V and 600 ohm the calibration found code 14, the followers carried 1.15 mA in the zero state and 1.50 mA in the one state, and the one state's port read 25.8 ohm, nearly real, from 10 to 400 MHz.
+
+NF was 84 reference units and twelve PTAT cell units, and both scale with 1/R of the on-chip res_high_po, so at ff with low passives the followers carried about 28% more than at ss with high passives at the same temperature. The followers want about the same current at both. A sweep of one follower (240/0.15 um, p-well 0.6 V above its source, OUT at 0.31 V, build/work/fol) gives 1/(gm + gmbs + gds) of 34.8 ohm at 1.0 mA and 25.7 ohm at 1.4 mA at ff and -40 C, and 38.2 and 29.3 ohm at ss and -40 C. The body term is about 40% of gm, because the p-well sits 0.6 V forward at -40 C. The calibration also lands 2 to 4 LSB above the code of settled operating points at ff with 600 ohm (trial_settling in signoff/pending), and each code above it moves about 0.06 mA from the zero state's follower to the one state's.
+
+NF is now a cascoded copy of the master diode (1.13 of its current, its drain at the master's drain) plus seven PTAT cell units. After calibration the master current is set against the external resistor, so about 70% of NF no longer follows the resistor corner, and the PTAT share gives the slope with temperature. The split was set by the ss corners, which are limited near 1 GHz, where less follower current costs S22. Three sizings were run on the whole circuit (`signoff sim signoff/rasdrv.toml s22 --corner X`, extracted core).
+
+| Attempt | NF | ff, -40 C, 600 ohm | ff_hot, 600 ohm | ss_hot at the code, 6 LSB above | ss_cold 6 LSB off |
+|---|---|---|---|---|---|
+| 1 | 55 uA master copy, 12 PTAT units | -15.3 dB (1.98 V) | -12.95 dB | -12.41, -11.76 dB | -11.51 dB |
+| 2 | 62 uA master copy, 82 uA of PTAT units switched by the code, sense cascode on TAILF | -15.7, -16.1 dB | -13.85 dB | -13.17, -11.96 dB | -12.90 dB |
+| 3 (built) | 99 uA master copy, 7 PTAT units | -12.47, -13.01 dB | -12.71 dB | -12.89, -12.03 dB | -13.11 dB |
+
+Attempts 1 and 2 took ss_hot or ss_cold off their s22 and s22_offcode figures. The built sizing keeps the followers at 0.99 and 0.97 mA at ss_cold and 1.23 and 1.09 mA at ss_hot, against 1.01, 0.99, 1.27 and 1.12 mA before, and at ff and -40 C they carry 0.89 to 1.02 mA in the zero state and 1.12 to 1.22 mA in the one state.
+
+Two changes of the calibration were tried in scratch copies of the cal deck at ff_hot (build/work/cal_v2, v3) and not kept. With the sense cascode amplifier on TAILF the code landed within -2 to +1 LSB of the settled code, but at ff_hot with 606 ohm it fell from 15 to 12, which takes the load current 0.2 mA lower there. With the master's cascode on CASG and the sense path left running, it landed 1 LSB low, but every code moved down by about seven and VPR started the calibration at 1.23 V. The margin left at ff with 600 ohm is therefore thin, and trial_settling stays open.
+
+A review of the built sizing (design review, R56) found the servo's phase margin at 53.6 degrees in the zero state at ff, 1.98 V, -40 C with RREF 600 ohm (crossover 197 kHz), where the same case read 55.3 degrees with the earlier NF. The servo op-amp's Miller capacitor is now 16 pF (ccw=90 on that instance), which gave 59.0 degrees there and 71.5 degrees at 66.5 kHz at ss_cold in the review's runs, and the row servo_pm_ff_cold keeps the case. The review also found the follower's one-state current 14.9 to 22.2% off its zero-state current at ff and its zero-state 1/gm at 62.5 ohm at ff, 1.62 V, 85 C, against the plan's 10% and 60 ohm, and both stand in signoff/pending.
