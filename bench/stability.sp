@@ -43,9 +43,9 @@ xpre din calen pg gp gn s1p s1n vpr nb vdd 0 predriver
 xcore gp gn s1p s1n vpr out vtt tb tailf tr nf pwell pwellr knob casg sdrn sense outf srf vdd 0 core
 xservo srf outf drive_knob nb vdd 0 opamp ccw=90
 xrefamp refp refn drive_refg nboot vdd 0 opamp
-xcasamp vrail sdrn drive_casg nb vdd 0 opamp ccw=64
+xcasamp vrail sdrn drive_casg nb vdd 0 opamp ccw=56
 xrailamp tailf vrail drive_pg nb vdd 0 opamp ccw=150
-xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb tr nb nboot nf vrail pwell pwellr vpr casg vdd 0 dac
+xdac code0 code1 code2 code3 code4 code5 calen vref refp refn refg sense rref tb tr nb nboot nf vrail pwell pwellr vpr vdd 0 dac
 xcmp clk rref vref cmp vdd 0 strongarm
 
 * Tian probes

@@ -1,5 +1,5 @@
 * Tail current DAC and bias reference
-.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR CASG VDD VSS
+.subckt dac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR VDD VSS
 
 * divide VREF to 0.3 V and 0.1 V
 xrdiv0 VREF div1 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ 6.6 kohm segment, 18 for 7.5 uA from VREF
@@ -376,14 +376,13 @@ xrep109 src_rep pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=5
 xsw_rep TR VSS src_rep VDD sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=56 ad=63.8 as=66.1 pd=456.0 ps=472.3 $ always on, 1 um a unit like the bit switches
 
 * master diode and dump
-* The master's drain sits under a copy of the sense cascode on CASG, so it
-* follows the sense unit's drain through each calibration trial, and the
-* sense amplifier holds both at VRAIL, the tail node's voltage, at every
-* temperature.
-xmcopy TB CASG mdrn VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.18 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 1.1 times the sense cascode width per current, for the same drain voltage as SDRN within 9 mV
-xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=30.4 l=0.5 nf=2 ad=4.408 as=8.816 pd=30.98 ps=61.96 $ 1/15.8 of a tail unit, codes 14 to 44 over the corners
-xdcopy dump CASG ddrn VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.18 nf=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ same as xmcopy
-xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=30.4 l=0.5 nf=2 ad=4.408 as=8.816 pd=30.98 ps=61.96 $ same as xmaster, holds the off switches near TB
+* The master's drain sits under a copy of the output switch on VPR, at the
+* tail node's voltage, so the master and the tail units share their knee at
+* every temperature.
+xmcopy TB VPR mdrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ output switch density at the master current
+xmaster mdrn TB VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 1/17.1 of a tail unit, codes 15 to 39 over the corners
+xdcopy dump VPR ddrn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.18 nf=1 ad=2.0 as=2.0 pd=14.38 ps=14.38 $ same as xmcopy
+xdump ddrn dump VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ same as xmaster, holds the off switches near TB
 
 * fixed bias NB
 xpnb NB pbias VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ twenty unit fingers for 20 uA
@@ -409,8 +408,8 @@ xrptat0 ptat_s rptat1 VSS sky130_fd_pr__res_high_po_0p69 l=13 $ divider segment,
 xrptat1 rptat1 VSS VSS sky130_fd_pr__res_high_po_0p69 l=13 $ same segment
 xptat_p1 ptat_p ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cell mirror unit
 xptat_p2 ptat_n ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xptat_p1
-xnftb nfd TB VSS VSS sky130_fd_pr__nfet_01v8 w=31.6 l=0.5 nf=2 ad=4.582 as=9.164 pd=32.18 ps=64.36 $ the flat share, 1.08 of the master
-xnfcas nfc VPR nfd VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.18 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ output switch density on VPR, drain near the tail node
+xnftb nfd TB VSS VSS sky130_fd_pr__nfet_01v8 w=31.6 l=0.5 nf=2 ad=4.582 as=9.164 pd=32.18 ps=64.36 $ 1.13 of the master, the flat share
+xnfcas nfc VPR nfd VSS sky130_fd_pr__nfet_01v8 w=7.8 l=0.18 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ xmcopy density, drain at the master's
 xpnfd nfc nfc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ flat share mirror
 xpnfm NF nfc VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ matched to xpnfd
 xpnf_ptat NF ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ seven cell units, the PTAT share
@@ -426,22 +425,16 @@ xkick_up kick ptat_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9
 xptat_start ptat_n kick VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several uA into ptat_n while kick is low
 
 * sense mirror into RREF
-* Only the RREF leg turns off with CALEN. The sense unit keeps running into
-* xmir_in, so the sense amplifier holds CASG, and with it the master's drain,
-* where calibration left them.
 xmir_in sense_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ 1.5 uA/um keeps SENSE above 0.5 V at ss_cold
 xcas_in SENSE casc sense_top sense_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ same density as the mirror, bulk on source
 xmir_out rref_top SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xmir_in
-xcas_out RREF casc_out rref_top rref_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xcas_in
+xcas_out RREF casc rref_top rref_top sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=48 ad=139.2 as=145 pd=973.92 ps=1014.5 $ matched to xcas_in
 cw_sense SENSE VSS 0.05p
 
-* cascode bias
+* cascode bias, off and pulled up while CALEN is low
 xcasc casc casc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the mirror out of triode, 0.35 V of Vsd at ss_cold
-xcasc_sink casc NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA like NB
-
-* RREF leg cascode, pulled up while CALEN is low
-xcasc_passn casc_out calen_buf casc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes casc at the low supply, where the PMOS half is off
-xcasc_passp casc_out calen_n casc VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes casc at the high supply
-xcasc_off casc_out calen_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pull-up
+xcasc_sink casc NB casc_en VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA like NB, slews the cascode gates in about 100 ns
+xcasc_en casc_en calen_buf VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop switch
+xcasc_off casc calen_buf VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pull-up
 
 .ends dac

@@ -27,7 +27,7 @@ xrz n1 cz VSS sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, above the 4.6 k
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw} $ 13 pF by default
 
 * Hold n1 up while OUT sits at the rail
-* The clamp conducts only with OUT within about 0.1 V of VDD, so it is off in every closed loop. It keeps xn5 biased while a loop sits at its rail.
+* The clamp conducts only with OUT within about 0.1 V of VDD, so it is off in every closed loop. It keeps xn5 biased while the sense cascode is off.
 xcl n1 pb OUT VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ takes the whole tail current within 0.1 V of VDD
 
 * Boost the slew when INN runs above INP

@@ -14,10 +14,10 @@ xcore GP GN S1P S1N VPR OUT VTT TB TAILF TR NF PWELL PWELLR KNOB CASG SDRN SENSE
 * Servo, reference, sense cascode and rail amplifiers
 xservo SRF OUTF KNOB NB VDD VSS opamp ccw=90
 xrefamp REFP REFN REFG NBOOT VDD VSS opamp
-xcasamp VRAIL SDRN CASG NB VDD VSS opamp ccw=64
+xcasamp VRAIL SDRN CASG NB VDD VSS opamp ccw=56
 xrailamp TAILF VRAIL PG NB VDD VSS opamp ccw=150
 
 * Bias, tail DAC and calibration comparator
-xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR CASG VDD VSS dac
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR VDD VSS dac
 xcmp CLK RREF VREF CMP VDD VSS strongarm
 .ends rasdrv

@@ -18,9 +18,8 @@ cpad_vref VREF 0 0.15p
 xop REFP REFN REFG NBOOT vdd_op 0 opamp
 
 * Block and the replica's TR diode
-xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR CASG vdd 0 dac
+xdac CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CALEN VREF REFP REFN REFG SENSE RREF TB TR NB NBOOT NF VRAIL PWELL PWELLR VPR vdd 0 dac
 vvpr VPR 0 0.95
-vcasg CASG 0 0.93
 
 * P-well resistors of the core, 40 kohm and 320 kohm to a source at 0.93 V
 vpwsource pwsource 0 0.93
@@ -70,6 +69,7 @@ xsense sense_drain TB 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=8 ad=34.8 as=43
 vsense_drain sense_drain 0 {one_state_drain}
 
 * Copy the sense unit current into a sink on SENSE
+* The sink stands in for the replica's cascode, and it drops out like that cascode once CALEN turns the mirror off.
 fsense 0 sink_gate vsense_drain -1
 xsink_diode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
 xsink sense_sink sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=203.8 ps=244.56
