@@ -14,7 +14,7 @@ rasdrv is a 1.25 Gb/s single-ended driver for a laser or an electro-absorption m
             ▲ CODE[5:0], CALEN           strongarm (RREF vs VREF) ──► CMP ──► cal_sar (SystemVerilog) ──┘
 ```
 
-While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit 0.45 to 0.58 V above their sources, and their sinks take NF, a bias that rises with temperature, so 1/gm stays near 50 ohm. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
+While CALEN is high the predriver holds the one state, so the tail is calibrated at the drain voltage that it has when it drives the load. In the one state the output switch runs saturated as the tail's cascode. Its gate level comes from VPR, the rail of the predriver's last stage, which the rail op-amp sets so that the filtered tail node TAILF sits at VRAIL (0.10 V), and the sense cascode holds the sense unit's drain at VRAIL too. The followers' p-wells sit 0.45 to 0.58 V above their sources. Their sinks take NF, which is mostly a copy of the calibrated master current with a PTAT share for its rise with temperature, so the followers carry about 1.0 mA at -40 C and 1.2 mA at 85 C at every process and resistor corner. The replica pair's tail runs from TR, a fixed set of the reference's PMOS units, and Rrep is built from the reference resistor's segment, so the replica swing (0.64 V, where the followers carry about the same current in both states) is a ratio of like resistors at every corner.
 
 ## Files
 
@@ -44,7 +44,7 @@ You need the tools of this project's machine image: ngspice 45, Icarus Verilog, 
 
 ## Operating notes
 
-Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 14.1 us (start-up bench at ss_cold, CI run of 822bc5a), and a calibration that starts before it has settled lands up to about 3 LSB off. Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
+Hold RSTN low for at least 20 us after the supply is up and before every recalibration. The servo settles in up to 14.1 us (start-up bench at ss_cold, CI run of 822bc5a), and a calibration that starts before it has settled lands up to about 3 LSB off. With ff transistors the calibration lands up to several LSB above the code of settled operating points even with the servo settled (19 against 15 at ff, 1.98 V, 85 C with 600 ohm, and 14 against 12 at ff, 1.98 V, -40 C with 594 ohm), because the master diode's drain and the sense unit's drain are still moving at each decision. The modulation current is set at the temperature of calibration (see the datasheet's Start-up and calibration). Lock then takes 57 cycles of the 50 MHz clock, because the logic waits 32 cycles for the sense path before the first trial.
 
 ## Layout
 
@@ -92,4 +92,14 @@ The DRC of the core shows no error and its LVS matches. The four planted faults 
 | replica swing (cal) | 627.2 to 652.8 mV | 641.9 | 642.4 | 648.7 | 639.7 | met |
 | worst \|S22\| at 6 LSB either side (s22) | -12 dB | -12.6 | -13.4 | -12.0 | -11.2 | missed |
 
-The design notes give the causes of the open items. The whole CI run took 27 minutes on 8 cores, of which signoff took 25.3 minutes for the driver, 20.3 of them for the testbenches and 4.9 for the planted faults.
+Each corner's rows use its own reference resistor: 600 ohm at tt, 606 ohm at ss_cold and ff_hot, and 594 ohm at ss_hot, the drift rows included.
+
+Three rows came after that run: S22 with ff transistors at -40 C and with ff_hot's nominal resistor, and the servo's margin at ff and -40 C. Their figures come from `signoff sim signoff/rasdrv.toml s22` and `stability` runs of the present circuit with the extracted core, not from a CI run. S22 fails the specification's -12 dB at ff, 1.98 V, -40 C with a 594 ohm resistor, in the one state.
+
+| Row (testbench) | Limit | Figure | Status |
+|---|---|---|---|
+| worst \|S22\|, ff at -40 C, 1.62 and 1.98 V, RREF 594, 600 and 606 ohm (s22) | -12 dB | -11.51 dB at 1.98 V and 594 ohm (code 14), -12.47 to -13.94 dB in the four cases at 600 and 606 ohm | missed |
+| worst \|S22\|, ff_hot with RREF 600 ohm (s22) | -12 dB | -12.71 dB (code 19) | met |
+| servo phase margin, ff at 1.98 V and -40 C, RREF 600 ohm (stability) | 55 deg | 59.0 deg | met |
+
+The case at 1.62 V with 594 ohm was not run here. The design notes give the causes of the open items. The whole CI run took 27 minutes on 8 cores, of which signoff took 25.3 minutes for the driver, 20.3 of them for the testbenches and 4.9 for the planted faults.

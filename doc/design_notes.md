@@ -328,3 +328,20 @@ Attempts 1 and 2 took ss_hot or ss_cold off their s22 and s22_offcode figures. T
 Two changes of the calibration were tried in scratch copies of the cal deck at ff_hot (build/work/cal_v2, v3) and not kept. With the sense cascode amplifier on TAILF the code landed within -2 to +1 LSB of the settled code, but at ff_hot with 606 ohm it fell from 15 to 12, which takes the load current 0.2 mA lower there. With the master's cascode on CASG and the sense path left running, it landed 1 LSB low, but every code moved down by about seven and VPR started the calibration at 1.23 V. The margin left at ff with 600 ohm is therefore thin, and trial_settling stays open.
 
 A review of the built sizing (design review, R56) found the servo's phase margin at 53.6 degrees in the zero state at ff, 1.98 V, -40 C with RREF 600 ohm (crossover 197 kHz), where the same case read 55.3 degrees with the earlier NF. The servo op-amp's Miller capacitor is now 16 pF (ccw=90 on that instance), which gave 59.0 degrees there and 71.5 degrees at 66.5 kHz at ss_cold in the review's runs, and the row servo_pm_ff_cold keeps the case. The review also found the follower's one-state current 14.9 to 22.2% off its zero-state current at ff and its zero-state 1/gm at 62.5 ohm at ff, 1.62 V, 85 C, against the plan's 10% and 60 ohm, and both stand in signoff/pending.
+
+## Calibration at ff with the master's drain on the rail
+
+With 594 ohm at ff, 1.98 V, -40 C the calibration finds code 14 where settled operating points give 12, and the s22 row reads -11.51 dB in the one state (`signoff sim signoff/rasdrv.toml s22 --corner ff_hot --at temp=-40 --at vdd=1.98 --at rref=594`, extracted core, build/work/s22_base594). A copy of the cal deck that wrote RREF and both drains at each decision (build/work/diag) showed RREF 17 to 22 mV, about 2 LSB, below its settled value at every decision after the first. The master's drain sits under a copy of the output switch on VPR, which the rail loop moves slowly after each code step, and the sense unit's drain under the sense amplifier's own loop. At the decision for code 14 the master's drain was 7 mV above and SDRN 4 mV below their settled values, and both units sit in their knee, so the ratio of sense current to DAC current moved with them. In the settled state the master's drain also sits 12 to 16 mV above the tail node at that corner.
+
+The attempts put the master's and the dump's copy devices on CASG, the sense cascode's gate, so that the master's drain follows SDRN through each trial. The sense unit and its diode leg then had to keep running after calibration so that CASG stays regulated, with only the RREF leg's cascode gate switched. They were run with the cal and s22 testbenches and scratch decks in build/work, extracted core.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | copy on CASG (6.9 um), master 29.2 um, a PMOS switch on the RREF leg's cascode gate | codes 22, 63, 48 and 7 at tt, ss_cold, ss_hot and ff_hot, because the PMOS switch is off at the 0.33 V cascode bias and the RREF leg's gate floated |
+| 2 | transmission gate on the RREF leg's cascode gate | codes 24, 35, 38 and 12, equal to the settled search at tt, ss_cold and ss_hot and at ff, 1.98 V, -40 C with 594 ohm (12, -12.61 dB), but 12 against 10 at ff_hot, where the master's drain sat 9.8 mV below SDRN and both moved about 8 mV together in each trial |
+| 3 | copy 7.6 um | ff_hot found 12, its settled code, with the drains 5.5 mV apart there and 8.5 mV at ss_cold, but the start-up bench at ff_hot did not settle, because the reset code's excess current held OUT at 0.17 V with the switch near triode, and the sense cascode loop's margin fell to 57.0 degrees |
+| 4 | master 30.4 um, sense amplifier ccw=64 | codes 28, 39, 44 and 14, and 15 at ff, 1.98 V, -40 C with 594 ohm, equal to operating-point searches there (build/work/fin), where the s22 row read -13.26 dB |
+
+The CI run of attempt 4 (commit 08029d8, fresh clone, empty HOME) met s22_ff_cold in all six cases, but s22_offcode at ss_hot fell from -12.03 to -11.29 dB, because the calibrated current there rose from 11.93 to 12.16 mA, and the start-up row at ss_hot did not settle, with KNOB still moving 3.5 mV in the last 10 us. The start-up bench had already moved from 4.7 and 12.9 us to 17.9 us at ff_hot and ss_cold (design review runs against the scratch runs of attempt 4). A change that worsens a listed miss is left out, so the master's drain stays on VPR, and s22_ff_cold stands in signoff/pending with -11.51 dB.
+
+The design review of attempts 1 and 2 (R57 to R61) also found a surge in the supply ramp. CASG sits near 0.19 V while the sense amplifier wakes, so a copy on CASG is off and nothing holds TB. A scratch copy of the start-up deck at ff, 1.98 V, -40 C (build/work/su_pk) read TB up to 1.91 V and 167 mA from the supply for about 1 us. A 1/20 um PMOS pull-up on CASG did not help: the start-up bench read 17.6, 17.9 and 14.3 us at ff_hot, ss_cold and ff, 1.98 V, -40 C with it against 17.9, 17.9 and 14.8 us without, and TB still peaked at 1.91 V. A copy on CASG therefore needs its own start-up path as well as a cure for the higher current at ss_hot, and neither was found in this round.
