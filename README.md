@@ -102,4 +102,4 @@ Three rows came after that run: S22 with ff transistors at -40 C and with ff_hot
 | worst \|S22\|, ff_hot with RREF 600 ohm (s22) | -12 dB | -12.71 dB (code 19) | met |
 | servo phase margin, ff at 1.98 V and -40 C, RREF 600 ohm (stability) | 55 deg | 59.0 deg | met |
 
-The case at 1.62 V with 594 ohm was not run here. The design notes give the causes of the open items. The whole CI run took 27 minutes on 8 cores, of which signoff took 25.3 minutes for the driver, 20.3 of them for the testbenches and 4.9 for the planted faults.
+The CI run of b0e20ae gave the same figures and -12.47 dB at 1.62 V with 594 ohm (code 14). The design notes give the causes of the open items. The whole CI run took 27 minutes on 8 cores, of which signoff took 25.3 minutes for the driver, 20.3 of them for the testbenches and 4.9 for the planted faults.

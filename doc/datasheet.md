@@ -55,7 +55,7 @@ All rows come from the `.ci/run` named in the README's Results. The driver's row
 | data-dependent jitter of the model on PRBS7 (stretch) | 25 ps at most | 7.0 ps | 7.3 ps | model |
 | 20-80% rise at 2.5 Gb/s, tt (stretch) | 100 ps at most | 122.1 ps | | link, extracted core, missed |
 
-|S22| fails the specification's -12 dB at ff, 1.98 V, -40 C with a 594 ohm resistor, in the one state: it reads -11.51 dB there at code 14, the code that the calibration finds, and -12.47 to -13.94 dB at ff and -40 C with 600 and 606 ohm at both supplies. With 600 ohm at ff_hot it reads -12.71 dB (code 19), and the servo's phase margin at ff, 1.98 V, -40 C with 600 ohm is 59.0 degrees. These figures come from `signoff sim` runs of the present circuit with the extracted core, not from CI.
+|S22| fails the specification's -12 dB at ff, 1.98 V, -40 C with a 594 ohm resistor, in the one state: it reads -11.51 dB there at code 14, the code that the calibration finds, and -12.47 to -13.94 dB in the other five cases at ff and -40 C (both supplies, 594 to 606 ohm). With 600 ohm at ff_hot it reads -12.71 dB (code 19), and the servo's phase margin at ff, 1.98 V, -40 C with 600 ohm is 59.0 degrees. These figures come from `signoff sim` runs of the present circuit with the extracted core and agree with the CI run of b0e20ae, which is not the run named in the README's Results.
 
 |S22| at 6 LSB above the calibrated code reads -11.2 dB at ff_hot in the one state, outside -12 dB, and the load step under data is 6 to 8% below the static modulation current. Both are open items of signoff/pending, with their causes in the design notes.
 
